@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile      Cislane build, simulation, tests and sign-off
+# ============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON      ?= python3
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS       := $(basename $(notdir $(wildcard xschem/cislane_*.sch)))
+NETLISTS    := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist rtl sim test signoff clean
+
+all: netlist rtl
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem writes its top level as a subcircuit only with top_is_subckt; a
+# private HOME/.xschem keeps parallel runs from failing on a missing folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/cislane_trim.vvp
+
+build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Simulation and tests
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/cislane.toml lane --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

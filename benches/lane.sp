@@ -1,0 +1,84 @@
+* lane: mission mode at 960.9375 MHz, 64 held samples
+* ============================================================================
+* lane.sp      Lane bench, mission mode, coherent tone
+* ============================================================================
+
+.include $ROOT/spice/cislane.spice
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vvcca vcca 0 {vcca}
+vvdd  vdd  0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Input: 0.8 Vppd at 1.4 V from 50 ohm per side
+* ----------------------------------------------------------------------------
+
+.param fin = 960.9375e6
+vsigp sigp 0 dc 1.4 sin(1.4  0.2 {fin})
+vsign sign 0 dc 1.4 sin(1.4 -0.2 {fin})
+rsrcp sigp inp 50
+rsrcn sign inn 50
+
+* ----------------------------------------------------------------------------
+* Clock and control: 500 MHz, 20 ps edges from 50 ohm
+* ----------------------------------------------------------------------------
+
+vclk  clks 0 pulse(0 {vdd} 0 20p 20p 980p 2n)
+rclk  clks clk 50
+vtest test 0 0
+vswap swap 0 0
+vt5   trim5 0 {vdd}
+vt4   trim4 0 0
+vt3   trim3 0 0
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+* ----------------------------------------------------------------------------
+* Lane and ADC core load
+* ----------------------------------------------------------------------------
+
+xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vcca vdd 0 cislane
+cadcp holdp 0 20f
+cadcn holdn 0 20f
+
+.control
+save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn)
+tran 2p 148n
+
+* held record for the post script
+let held = v(holdp) - v(holdn)
+wrdata held.txt held
+
+* largest VCE of Q1 and Q2
+let vce1p = v(xlane.xbuf.colp) - v(xlane.outp)
+let vce1n = v(xlane.xbuf.coln) - v(xlane.outn)
+let vce2p = v(xlane.outp) - v(xlane.xbuf.emitp)
+let vce2n = v(xlane.outn) - v(xlane.xbuf.emitn)
+meas tran vce1p_max max vce1p from=4n to=148n
+meas tran vce1n_max max vce1n from=4n to=148n
+meas tran vce2p_max max vce2p from=4n to=148n
+meas tran vce2n_max max vce2n from=4n to=148n
+let vce_max_v = vce1p_max
+if vce1n_max > vce_max_v
+  let vce_max_v = vce1n_max
+end
+if vce2p_max > vce_max_v
+  let vce_max_v = vce2p_max
+end
+if vce2n_max > vce_max_v
+  let vce_max_v = vce2n_max
+end
+echo "vce_max_v = $&vce_max_v"
+
+* power over the held window
+let supply_power = -(i(vvcca) * v(vcca) + i(vvdd) * v(vdd))
+meas tran power_w avg supply_power from=20n to=148n
+let power_mw = 1e3 * power_w
+echo "power_mw = $&power_mw"
+.endc
+.end

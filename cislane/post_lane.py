@@ -1,0 +1,49 @@
+# ============================================================================
+# cislane/post_lane.py      Spectrum figures of the lane bench
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from cislane import spectrum, waveform
+
+PERIOD = 2e-9
+POINTS = 64
+CYCLES = 123
+SETTLING = 10
+READ_BEFORE_EDGE = 50e-12
+
+
+def held_record(path, first_edge=0.0):
+    time, values = waveform.read_wrdata(path)
+    instants = waveform.held_instants(first_edge + SETTLING * PERIOD, PERIOD, POINTS, READ_BEFORE_EDGE)
+    return waveform.sample_at(time, values[:, 0], instants)
+
+
+def figures(record):
+    signal_bin = spectrum.alias_bin(CYCLES, POINTS)
+    return {
+        "sinad_db": spectrum.sinad_db(record, signal_bin),
+        "sfdr_dbc": spectrum.sfdr_dbc(record, signal_bin),
+        "hd2_dbc": spectrum.harmonic_dbc(record, signal_bin, 2, CYCLES),
+        "hd3_dbc": spectrum.harmonic_dbc(record, signal_bin, 3, CYCLES),
+        "amplitude_mv": 1e3 * spectrum.amplitude(record, signal_bin),
+    }
+
+
+def main():
+    run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        record = held_record(run_folder / "held.txt")
+        results = figures(record)
+    except spectrum.MeasurementError as error:
+        print(f"lane post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
