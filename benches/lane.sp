@@ -47,12 +47,15 @@ cadcp holdp 0 20f
 cadcn holdn 0 20f
 
 .control
-save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn)
-tran 2p 148n
+save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn) v(xlane.xsamp.gatep) v(xlane.xsamp.gaten) v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootp_ctl) v(xlane.xsamp.bootp_mid) v(xlane.xsamp.bootn_top) v(xlane.xsamp.bootn_bot) v(xlane.xsamp.bootn_ctl) v(xlane.xsamp.bootn_mid) v(xlane.trk) v(xlane.trkb)
+tran 20p 148n
 
 * held record for the post script
 let held = v(holdp) - v(holdn)
 wrdata held.txt held
+
+* sampler node voltages for the lv device check
+write lane_nodes.raw v(holdp) v(holdn) v(vdd) v(xlane.outp) v(xlane.outn) v(xlane.xsamp.gatep) v(xlane.xsamp.gaten) v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootp_ctl) v(xlane.xsamp.bootp_mid) v(xlane.xsamp.bootn_top) v(xlane.xsamp.bootn_bot) v(xlane.xsamp.bootn_ctl) v(xlane.xsamp.bootn_mid) v(xlane.trk) v(xlane.trkb)
 
 * largest VCE of Q1 and Q2
 let vce1p = v(xlane.xbuf.colp) - v(xlane.outp)
@@ -79,6 +82,12 @@ echo "vce_max_v = $&vce_max_v"
 let supply_power = -(i(vvcca) * v(vcca) + i(vvdd) * v(vdd))
 meas tran power_w avg supply_power from=20n to=148n
 let power_mw = 1e3 * power_w
+meas tran vcca_a avg i(vvcca) from=20n to=148n
+meas tran vdd_a  avg i(vvdd)  from=20n to=148n
+let vcca_ma = -1e3 * vcca_a
+let vdd_ma  = -1e3 * vdd_a
+echo "vcca_ma = $&vcca_ma"
+echo "vdd_ma = $&vdd_ma"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from cislane import spectrum, waveform
+from cislane import device_check, spectrum, waveform
 
 PERIOD = 2e-9
 POINTS = 64
@@ -37,11 +37,14 @@ def main():
     try:
         record = held_record(run_folder / "held.txt")
         results = figures(record)
-    except spectrum.MeasurementError as error:
+        device, pair, results["lv_vmax_v"] = device_check.lv_peak(
+            run_folder, ["lane_nodes.raw"], "xlane", "xlane.xsamp")
+    except (spectrum.MeasurementError, OSError) as error:
         print(f"lane post: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4f}")
+    print(f"lv_vmax_device: {device} {pair}")
     return 0
 
 

@@ -1,0 +1,89 @@
+* replica: follower HD3 with the replica connected and left open
+* ============================================================================
+* replica.sp      Buffer linearity, replica against no replica
+* ============================================================================
+
+.option method=gear reltol=1e-6
+
+* ----------------------------------------------------------------------------
+* Supplies and input tone, 50 ohm per side
+* ----------------------------------------------------------------------------
+
+vvcca vcca 0 {vcca}
+vvdd  vdd  0 {vdd}
+.param fin = 960.9375e6
+vsigp sigp 0 dc 1.4 sin(1.4  0.2 {fin})
+vsign sign 0 dc 1.4 sin(1.4 -0.2 {fin})
+rsrcp sigp inp 50
+rsrcn sign inn 50
+
+* replica plates: joined to the inputs, or left open by 1 Tohm
+.param replica_r = 1m
+rrepp inp repp {replica_r}
+rrepn inn repn {replica_r}
+
+* ----------------------------------------------------------------------------
+* Clock running for the drive, then held high with the bootstrap charge
+* ----------------------------------------------------------------------------
+
+.param clock_low = 0 keep_p = 0 keep_n = 0 keep_r = 1e12
+vclk  clks 0 pulse({clock_low} {vdd} 0 20p 20p 980p 2n)
+rclk  clks clk 50
+vtest test 0 0
+vswap swap 0 0
+vt5   trim5 0 {vdd}
+vt4   trim4 0 0
+vt3   trim3 0 0
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+vkeepp xsamp.bootp_top keepp {keep_p}
+rkeepp keepp xsamp.bootp_bot {keep_r}
+vkeepn xsamp.bootn_top keepn {keep_n}
+rkeepn keepn xsamp.bootn_bot {keep_r}
+
+* ----------------------------------------------------------------------------
+* Lane blocks, wired as in the lane but with the replica plates apart
+* ----------------------------------------------------------------------------
+
+xbuf  inp inn repp repn outp outn holdp holdn vbn vb2 vcca 0 cislane_buffer
+xsamp outp outn holdp holdn trk trkb vdd 0 cislane_sampler
+xclk  clk test trk trkb clkc vdd 0 cislane_clkgen
+xcomp holdp holdn clkc test swap cmp vdd 0 cislane_comp
+xdac  trim0 trim1 trim2 trim3 trim4 trim5 outp outn idac vdd 0 cislane_trimdac
+xbias vbn vb2 idac vcca 0 cislane_bias
+cwinp inp 0 12f
+cwinn inn 0 12f
+cwoutp outp 0 13f
+cwoutn outn 0 13f
+cwholdp holdp 0 34f
+cwholdn holdn 0 34f
+
+.control
+save v(xsamp.bootp_top) v(xsamp.bootp_bot) v(xsamp.bootn_top) v(xsamp.bootn_bot) v(vdd)
+tran 5p 10n
+meas tran boot_p find v(xsamp.bootp_top, xsamp.bootp_bot) at=8.5n
+meas tran boot_n find v(xsamp.bootn_top, xsamp.bootn_bot) at=8.5n
+let supply = v(vdd)
+let vdd_now = supply[0]
+alterparam clock_low = $&vdd_now
+alterparam keep_p = $&boot_p
+alterparam keep_n = $&boot_n
+alterparam keep_r = 100
+
+* replica connected
+reset
+save v(outp) v(outn)
+tran 5p 41.625n
+let follower = v(outp) - v(outn)
+wrdata replica_on.txt follower
+
+* replica open
+alterparam replica_r = 1e12
+reset
+save v(outp) v(outn)
+tran 5p 41.625n
+let follower = v(outp) - v(outn)
+wrdata replica_open.txt follower
+.endc
+.end

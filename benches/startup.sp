@@ -1,0 +1,154 @@
+Cislane bias start-up
+* ---------------------------------------------------------------------------
+* startup.sp    Lane bias start-up in both ramp orders
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/cislane.spice
+
+* ===========================================================================
+* Supplies and ramps
+* ===========================================================================
+
+* Each slow ramp moves its rail by at most 0.38 V/us. Displacement current
+* through the PMOS drains into ngate (about 15 nA) then lifts ngate by under
+* 10 mV across Rhold, far below the level where the core's loop gain reaches
+* one, so the core can't start without Mstart. The ramp is kept this short
+* because its last 10% counts towards time_us.
+.param ramp_slow = 5u
+.param ramp_fast = 1u
+.param fast      = 0
+
+.param vcca_start = {fast ? 0.1u : (vcca_first ? 0 : ramp_slow)}
+.param vcca_ramp  = {fast ? ramp_fast : ramp_slow}
+.param vdd_start  = {vcca_first ? ramp_slow : 0}
+.param vdd_begin  = {fast ? vdd : 0}
+
+vvcca vccan 0 pulse(0 {vcca} {vcca_start} {vcca_ramp} 1u 1 2)
+vvdd  vddn  0 pulse({vdd_begin} {vdd} {vdd_start} {ramp_slow} 1u 1 2)
+
+* ===========================================================================
+* Inputs, controls and loads
+* ===========================================================================
+
+* The input common mode comes up with VCCA, as from a driver on the same
+* rail, to avoid forward-biasing the follower collectors while VCCA is low.
+vin   insrc 0 pulse(0 1.4 {vcca_start} {vcca_ramp} 1u 1 2)
+rinp  insrc inp 50
+rinn  insrc inn 50
+
+vclk  clk   0 0
+vtest test  0 0
+vswap swap  0 0
+vt0   trim0 0 0
+vt1   trim1 0 0
+vt2   trim2 0 0
+vt3   trim3 0 0
+vt4   trim4 0 0
+vt5   trim5 vddn 0
+
+choldp holdp 0 20f
+choldn holdn 0 20f
+
+xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vccan vddn 0 cislane
+
+* Zero-current state of the bias core
+.ic v(xlane.xbias.pgate)=0 v(xlane.xbias.ngate)=0 v(xlane.xbias.nsource)=0
++   v(xlane.xbias.start_gate)=0 v(xlane.xbias.start_source)=0
++   v(xlane.vbn)=0 v(xlane.vb2)=0
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save all
+
+* Design ratios at typical
+* rc_ohm is the buffer's collector resistor and rcore_ohm the bias core
+* resistor, both at typical sheet resistance. Their ratio holds at every
+* corner because both are rppd.
+let rc_ohm            = 40
+let rcore_ohm         = 5963
+let rstart_per_rcore  = 3.298
+let follower_per_core = 173
+
+* Slow ramps end at 10 us, and the fast case settles within 5 us.
+let stop_times  = vector(2)
+let stop_times[0] = 15u
+let stop_times[1] = 6u
+
+let time_worst  = 0
+let start_worst = 0
+let follower    = 0
+let case_index  = 0
+
+while case_index < 2
+  if case_index = 1
+    alterparam fast = 1
+    reset
+  end
+  let stop_time = stop_times[case_index]
+  tran 5n $&stop_time 0 10n
+  if case_index = 0
+    write startup_slow.raw
+  else
+    write startup_fast.raw
+  end
+
+  * Final values
+  let last    = length(time) - 1
+  let drop_p  = v(vccan) - v(xlane.xbuf.colp)
+  let drop_n  = v(vccan) - v(xlane.xbuf.coln)
+  let core    = v(xlane.xbias.nsource)
+  let start   = v(xlane.xbias.start_source) - v(xlane.xbias.ngate)
+  let final_p = drop_p[last]
+  let final_n = drop_n[last]
+  let final_c = core[last]
+
+  * Later rail at 90%
+  let vcca_90 = 0.9 * v(vccan)[last]
+  let vdd_90  = 0.9 * v(vddn)[last]
+  let t_vcca  = vecmin(time + (v(vccan) lt vcca_90))
+  let t_vdd   = vecmin(time + (v(vddn) lt vdd_90))
+  let t_ready = t_vcca
+  if t_vdd > t_vcca
+    let t_ready = t_vdd
+  end
+
+  * Follower current within 1% from here on
+  let outside_p = abs(drop_p - final_p) gt 0.01 * abs(final_p)
+  let outside_n = abs(drop_n - final_n) gt 0.01 * abs(final_n)
+  let t_settle  = vecmax(time * (outside_p | outside_n))
+  let time_case = (t_settle - t_ready) / 1u
+  if time_case < 0
+    let time_case = 0
+  end
+
+  * A follower current more than 20% off its share of the core current
+  * means the bias never reached its operating point.
+  let expected = final_c * follower_per_core * rc_ohm / rcore_ohm + 1e-12
+  let ratio_p  = final_p / expected
+  let ratio_n  = final_n / expected
+  if ratio_p < 0.8 | ratio_p > 1.2 | ratio_n < 0.8 | ratio_n > 1.2
+    let time_case = 1000
+  end
+  echo "case $&case_index: drop $&final_p V, $&ratio_p of expected, settled in $&time_case us"
+
+  let start_pct = 100 * abs(start[last]) / (rstart_per_rcore * abs(final_c) + 1e-12)
+  if time_case > time_worst
+    let time_worst = time_case
+  end
+  if start_pct > start_worst
+    let start_worst = start_pct
+  end
+  if case_index = 0
+    let follower = 1000 * (final_p + final_n) / (2 * rc_ohm)
+  end
+  let case_index = case_index + 1
+end
+
+echo "time_us = $&time_worst"
+echo "startup_branch_pct = $&start_worst"
+echo "follower_ma = $&follower"
+.endc
+
+.end

@@ -1,0 +1,61 @@
+* trim search: controller in d_cosim at 27 C and nominal supplies
+* ============================================================================
+* trim_search.sp      Offset trim search, two passes
+* ============================================================================
+
+.include header.spice
+.include cells.spice
+.include lane.spice
+.include controller.spice
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies, shorted inputs, clock
+* ----------------------------------------------------------------------------
+
+vvcca vcca 0 {vcca}
+vvdd  vdd  0 {vdd}
+vinp  cm 0 1.4
+rsrcp cm inp 50
+rsrcn cm inn 50
+
+vclk  clks 0 pulse(0 {vdd} 0 20p 20p 980p 2n)
+rclk  clks clk 50
+
+* ----------------------------------------------------------------------------
+* Controller: reset until 3 ns, start sampled at the 28 ns edge
+* ----------------------------------------------------------------------------
+
+vrst   rst_n 0 pwl(0 0 3n 0 3.02n {vdd})
+vstart start 0 pwl(0 0 26.5n 0 26.52n {vdd} 28.5n {vdd} 28.52n 0)
+vfuse  fuse  0 0
+vfuse5 fuse5 0 {vdd}
+
+* The bridges carry 10 ps instead of their 1 ns default, because the decision
+* arrives less than 0.2 ns before the next clock edge.
+aread [clk rst_n start cmp fuse5 fuse fuse fuse fuse fuse]
++ [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0] read_bridge
+.model read_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+
+atrim [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0]
++ [dtest dswap dt5 dt4 dt3 dt2 dt1 dt0 dc5 dc4 dc3 dc2 dc1 dc0 dclamp ddone] cislane_trim_model
+
+adrive [dtest dswap dt5 dt4 dt3 dt2 dt1 dt0 dc5 dc4 dc3 dc2 dc1 dc0 dclamp ddone]
++ [test swap trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 clamp done] drive_bridge
+.model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+
+* ----------------------------------------------------------------------------
+* Lane and ADC core load
+* ----------------------------------------------------------------------------
+
+xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vcca vdd 0 cislane
+cadcp holdp 0 20f
+cadcn holdn 0 20f
+
+.control
+save v(holdp) v(holdn) v(cmp) v(test) v(swap) v(done) v(clamp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 50p 118n
+linearize
+wrdata trace.txt v(holdp) v(holdn) v(cmp) v(test) v(swap) v(done) v(clamp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

@@ -1,0 +1,98 @@
+.. ===========================================================================
+.. design_review.rst      Plan review findings and their tests
+.. ===========================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below was fixed in the plan, and each
+is covered by the test or run named in the last column. A second reading of the
+plan added case S1. The table gives the failing case, its severity, the fix and
+the covering file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Lane offset +3.4 mV with an NMOS comparator offset of +8 mV drives the
+       first pass into the end code, and the averaged code leaves up to 1.7 mV.
+     - serious
+     - PMOS input pair of at least 7 um2 per device (offset sigma at most
+       1.4 mV), and clamp when a pass ends at code 0 or 63.
+     - ``benches/comp.sp`` (row comp_offset), ``cislane/trim_bench.py``
+       (pass codes, clamp, row trim_clamp)
+   * - D2
+     - The area draw scales re with IS, so the pre-trim sigma is 1.7 mV, not
+       the 1.2 mV first budgeted.
+     - budget
+     - Budget restated, D1 sized on it.
+     - ``cislane/trim_bench.py`` (row offset_pretrim_sigma)
+   * - D3
+     - The step formula left out re and self-heating. An MSB trial read 7 ns
+       after its step is 0.26 mV too strong.
+     - moderate
+     - Step 2 Iu (VT/I + re/N), Iu near 15 uA, rounded mean of the pass codes,
+       10 ns wait after the two largest trial steps.
+     - ``cislane/trim_bench.py`` (row trim_step), ``benches/dacstep.sp``
+       (row dac_settling), ``rtl/cislane_trim.sv``
+   * - D4
+     - An lv NMOS comparator at a 0.51 V held common mode starts in weak
+       inversion at ss and takes 1 to 5 ns against a 0.8 ns window.
+     - serious
+     - PMOS-input StrongARM, transmission-gate swap switches.
+     - ``benches/comp.sp`` (row comp_decision at ss, 27 C, 1.2 V)
+   * - D5
+     - At fast_hot a single gate-discharge NMOS holds about 2.0 V across
+       drain and source.
+     - serious
+     - Cascode in the discharge path with its gate at VDD, boost PMOS well on
+       the capacitor top plate, no lv device over 1.65 V.
+     - ``cislane/device_check.py`` in ``benches/lane.sp`` (row lv_voltage)
+       and ``benches/startup.sp`` (row lv_voltage_startup)
+   * - D6
+     - A 1 us VCCA ramp starts the bias through displacement current with no
+       start-up device, and a start-up that never releases still passes.
+     - moderate
+     - Slow ramps, start-up branch current printed and bounded at 1%.
+     - ``benches/startup.sp`` (row startup_release), fault
+       ``tests/faults/no_startup.patch`` on row startup
+   * - D7
+     - Decision noise (about 230 uVrms per decision) was missing from the trim
+       residual, which then reached 1.03 mV.
+     - moderate
+     - Residual budget carries decision noise. The trim transient is
+       noiseless, so the model carries this term.
+     - not built yet (model), listed in ``signoff/pending``
+   * - D8
+     - A trim run is about 80 cycles, and 50 runs at 1.5 minutes each missed
+       the CI budget.
+     - serious
+     - One continuous transient per temperature with the controller in
+       d_cosim, one decision a cycle, circuit faults on short rows.
+     - ``cislane/trim_bench.py``, CPU time of every bench in the CI log
+   * - D9
+     - The follower's HD3 with the replica open (about -90 dBc) lies under the
+       floor of a 64-point FFT at reltol 1e-4.
+     - moderate
+     - Replica bench on the buffer with the switch held on, reltol 1e-6,
+       replica plates joined and left open.
+     - ``benches/replica.sp``, ``cislane/post_replica.py`` (known-answer test
+       ``tests/test_post_replica.py``)
+   * - S1
+     - A slow VCCA ramp hides a start-up that takes 20 us once VCCA is usable,
+       and a bias that never starts is flat at its own final value.
+     - serious
+     - A fast VCCA ramp from the zero-current state beside the slow ramps,
+       the longer time printed, and a failing time unless the follower
+       current matches its share of the core current.
+     - ``benches/startup.sp`` (row startup, row startup_current)

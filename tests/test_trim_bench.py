@@ -1,0 +1,79 @@
+# ============================================================================
+# tests/test_trim_bench.py      Pass codes and header handling of the trim bench
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from cislane import trim_bench
+from cislane.spectrum import MeasurementError
+
+HEADER = """* tt sample 3
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.option seed=3
+.temp 105
+.param vdd=1.26
+.param vcca=1.89
+"""
+
+
+def search_record(crossing, comparator_offset):
+    """Per-cycle record of an ideal two-pass search around a continuous crossing."""
+    test, swap, trial, decision = [], [], [], []
+    for crossed in (False, True):
+        result = 0
+        for bit in range(5, -1, -1):
+            candidate = result | (1 << bit)
+            held = crossing - candidate
+            seen = (-held if crossed else held) + comparator_offset
+            high = seen > 0
+            keep = high != crossed
+            test.append(True)
+            swap.append(crossed)
+            trial.append(candidate)
+            decision.append(high)
+            if keep:
+                result = candidate
+    return [np.array(values) for values in (test, swap, trial, decision)]
+
+
+def test_pass_codes_straddle_the_crossing():
+    first, second = trim_bench.pass_codes(*search_record(20.3, 1.2))
+    assert (first, second) == (21, 19)
+    assert trim_bench.averaged_code(first, second) == 20
+
+
+def test_pass_codes_with_negative_comparator_offset():
+    first, second = trim_bench.pass_codes(*search_record(20.3, -1.7))
+    assert (first, second) == (18, 22)
+
+
+def test_averaged_code_rounds_half_up_for_each_parity():
+    assert trim_bench.averaged_code(21, 19) == 20
+    assert trim_bench.averaged_code(19, 21) == 20
+    assert trim_bench.averaged_code(20, 21) == 21
+    assert trim_bench.averaged_code(21, 20) == 21
+    assert trim_bench.averaged_code(0, 63) == 32
+
+
+def test_bits_to_code_is_msb_first():
+    levels = [[1.2], [0.0], [0.0], [0.0], [0.0], [1.2]]
+    assert trim_bench.bits_to_code(np.array(levels)[:, 0], 0.6) == 33
+
+
+def test_missing_second_pass_fails():
+    test, swap, trial, decision = search_record(20.3, 0.0)
+    with pytest.raises(MeasurementError, match="second pass"):
+        trim_bench.pass_codes(test[:6], swap[:6], trial[:6], decision[:6])
+
+
+def test_nominal_header_keeps_models_and_seed():
+    text = trim_bench.nominal_header(HEADER)
+    assert ".temp 27" in text and ".param vdd=1.2" in text and ".param vcca=1.8" in text
+    assert ".option seed=3" in text and "mos_tt_mismatch" in text
+    assert "105" not in text and "1.26" not in text
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(MeasurementError, match="2 of its"):
+        trim_bench.nominal_header(HEADER.replace(".temp 105\n", ""))
