@@ -4,7 +4,9 @@
 * ============================================================================
 
 .include $ROOT/spice/cislane.spice
-.option method=gear reltol=1e-4
+* 1 Tohm from every node lets the operating point converge at slow_cold,
+* where the bias and the followers otherwise end in NaN.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -3,7 +3,9 @@
 * replica.sp      Buffer linearity, replica against no replica
 * ============================================================================
 
-.option method=gear reltol=1e-6
+* 1 Tohm from every node lets the operating point converge at slow_cold,
+* where the bias and the followers otherwise end in NaN.
+.option method=gear reltol=1e-6 rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and input tone, 50 ohm per side
@@ -62,8 +64,10 @@ cwholdn holdn 0 34f
 .control
 save v(xsamp.bootp_top) v(xsamp.bootp_bot) v(xsamp.bootn_top) v(xsamp.bootn_bot) v(vdd)
 tran 5p 10n
-meas tran boot_p find v(xsamp.bootp_top, xsamp.bootp_bot) at=8.5n
-meas tran boot_n find v(xsamp.bootn_top, xsamp.bootn_bot) at=8.5n
+let boot_p_wave = v(xsamp.bootp_top) - v(xsamp.bootp_bot)
+meas tran boot_p find boot_p_wave at=8.5n
+let boot_n_wave = v(xsamp.bootn_top) - v(xsamp.bootn_bot)
+meas tran boot_n find boot_n_wave at=8.5n
 let supply = v(vdd)
 let vdd_now = supply[0]
 alterparam clock_low = $&vdd_now

@@ -56,7 +56,9 @@ xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp 
 +   v(xlane.xbias.start_gate)=0 v(xlane.xbias.start_source)=0
 +   v(xlane.vbn)=0 v(xlane.vb2)=0
 
-.option method=gear reltol=1e-4
+* 1 Tohm from every node lets the operating point converge at slow_cold,
+* where the bias and the followers otherwise end in NaN.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

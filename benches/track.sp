@@ -4,7 +4,9 @@
 * ============================================================================
 
 .include $ROOT/spice/cislane.spice
-.option method=gear reltol=1e-4
+* 1 Tohm from every node lets the operating point converge at slow_cold,
+* where the bias and the followers otherwise end in NaN.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and differential source, 50 ohm per side
@@ -67,9 +69,12 @@ save v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootn_top) 
 tran 5p 10n
 
 * drive in the fifth track phase
-meas tran boot_p find v(xlane.xsamp.bootp_top, xlane.xsamp.bootp_bot) at=8.5n
-meas tran boot_n find v(xlane.xsamp.bootn_top, xlane.xsamp.bootn_bot) at=8.5n
-meas tran gate_drive_v find v(xlane.xsamp.gatep, xlane.outp) at=8.5n
+let boot_p_wave = v(xlane.xsamp.bootp_top) - v(xlane.xsamp.bootp_bot)
+meas tran boot_p find boot_p_wave at=8.5n
+let boot_n_wave = v(xlane.xsamp.bootn_top) - v(xlane.xsamp.bootn_bot)
+meas tran boot_n find boot_n_wave at=8.5n
+let drive_wave = v(xlane.xsamp.gatep) - v(xlane.outp)
+meas tran gate_drive_v find drive_wave at=8.5n
 let supply = v(vdd)
 let vdd_now = supply[0]
 echo "boot_p_v = $&boot_p"
@@ -124,7 +129,7 @@ echo "keeper_noise_pct = $&keeper_noise_pct"
 noise v(rchk) ichk lin 1 1e6 1e6
 setplot noise3
 let expected = sqrt(4 * 1.380649e-23 * $temp_k_value * $rchk_value)
-let rppd_noise_ratio = onoise_spectrum[0] / expected
+let rppd_noise_ratio = onoise_spectrum / expected
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc
 .end

@@ -82,23 +82,23 @@ C {devices/lab_pin.sym} 220 470 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l46 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l47 sig_type=std_logic lab=emitp}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {Q2: four units at 0.2 mA, low density keeps VCE of 0.2 V safe at the trough} 240 480 0 0 0.2 0.2 {}
+T {Q2: four units at 0.6 mA, VCE of 0.2 V at the trough} 240 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=Cpr model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=l49 sig_type=std_logic lab=repp}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l50 sig_type=std_logic lab=emitp}
 T {Cr: same unit as Cs, so the injected current tracks the sampling load} 530 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=Mp1 l=0.5u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=Mp1 l=0.5u w=600u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 620 0 0 {name=l51 sig_type=std_logic lab=emitp}
 C {devices/lab_pin.sym} 180 650 0 0 {name=l52 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {M1: 50 sink units of 4 um fingers (0.82 mA at 0.15 V VDS), low density for the small VDS} 240 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=Mp3 l=0.5u w=400u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: 150 sink units of 4 um fingers (2.5 mA), five times the peak replica current, low density for 0.15 V of VDS} 240 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 650 0 0 {name=Mp3 l=0.5u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 620 0 0 {name=l55 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l56 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 720 680 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 650 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {M3: 100 sink units of 4 um fingers (2.2 mA), the rest of the follower bias} 740 630 0 0 0.2 0.2 {}
+T {M3: 30 sink units of 4 um fingers (0.65 mA), the rest of the follower bias} 740 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 500 0 0 {name=Cps model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l59 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l60 sig_type=std_logic lab=vss}
@@ -168,23 +168,23 @@ C {devices/lab_pin.sym} 220 1270 0 0 {name=l105 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l106 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l107 sig_type=std_logic lab=emitn}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {Q2: four units at 0.2 mA, low density keeps VCE of 0.2 V safe at the trough} 240 1280 0 0 0.2 0.2 {}
+T {Q2: four units at 0.6 mA, VCE of 0.2 V at the trough} 240 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1300 0 0 {name=Cnr model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1270 0 0 {name=l109 sig_type=std_logic lab=repn}
 C {devices/lab_pin.sym} 500 1330 0 0 {name=l110 sig_type=std_logic lab=emitn}
 T {Cr: same unit as Cs, so the injected current tracks the sampling load} 530 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=Mn1 l=0.5u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=Mn1 l=0.5u w=600u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1420 0 0 {name=l111 sig_type=std_logic lab=emitn}
 C {devices/lab_pin.sym} 180 1450 0 0 {name=l112 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 1480 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1450 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {M1: 50 sink units of 4 um fingers (0.82 mA at 0.15 V VDS), low density for the small VDS} 240 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1450 0 0 {name=Mn3 l=0.5u w=400u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: 150 sink units of 4 um fingers (2.5 mA), five times the peak replica current, low density for 0.15 V of VDS} 240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1450 0 0 {name=Mn3 l=0.5u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l115 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 680 1450 0 0 {name=l116 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 720 1480 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1450 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {M3: 100 sink units of 4 um fingers (2.2 mA), the rest of the follower bias} 740 1430 0 0 0.2 0.2 {}
+T {M3: 30 sink units of 4 um fingers (0.65 mA), the rest of the follower bias} 740 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1300 0 0 {name=Cns model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1270 0 0 {name=l119 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 1100 1330 0 0 {name=l120 sig_type=std_logic lab=vss}

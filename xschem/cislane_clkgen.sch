@@ -1,0 +1,372 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------------
+cislane_clkgen.sch    Sampling phases and comparator clock
+--------------------------------------------------------------} -600 -1160 0 0 0.4 0.4 {}
+T {--------------------------------------------------------------
+Sampling phases
+--------------------------------------------------------------} -200 -950 0 0 0.3 0.3 {}
+T {light load on the 50 ohm clock} 260 -760 0 0 0.2 0.2 {}
+T {half of PMOS} 260 -460 0 0 0.2 0.2 {}
+T {drives trk buffer in 20 ps} 660 -760 0 0 0.2 0.2 {}
+T {drives trk buffer in 20 ps} 860 -760 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 660 -460 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 860 -460 0 0 0.2 0.2 {}
+T {drives trkb buffer in 20 ps} 1460 -760 0 0 0.2 0.2 {}
+T {drives trkb buffer in 20 ps} 1660 -760 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 1460 -460 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 1660 -460 0 0 0.2 0.2 {}
+T {trk rise into 35 fF} 2260 -760 0 0 0.2 0.2 {}
+T {trk fall in 15 ps} 2260 -460 0 0 0.2 0.2 {}
+T {trkb rise in 25 ps, sets sampling} 2660 -760 0 0 0.2 0.2 {}
+T {trkb fall into 70 fF} 2660 -460 0 0 0.2 0.2 {}
+T {--------------------------------------------------------------
+Comparator clock
+--------------------------------------------------------------} -200 -50 0 0 0.3 0.3 {}
+T {minimum load on clkb} 260 140 0 0 0.2 0.2 {}
+T {minimum load on clkb} 460 140 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 260 440 0 0 0.2 0.2 {}
+T {stacked, same as PMOS} 460 440 0 0 0.2 0.2 {}
+T {weak, sets delay with CDL} 1060 140 0 0 0.2 0.2 {}
+T {weak, sets delay with CDL} 1060 440 0 0 0.2 0.2 {}
+T {6 fF, trims clkc to 200 ps} 1260 790 0 0 0.2 0.2 {}
+T {drives the 22 um NOR input} 1860 140 0 0 0.2 0.2 {}
+T {half of PMOS} 1860 440 0 0 0.2 0.2 {}
+T {series pair, clkc rise in 35 ps} 2260 -10 0 0 0.2 0.2 {}
+T {series pair, clkc rise in 35 ps} 2260 240 0 0 0.2 0.2 {}
+T {clkc low in test off} 2260 540 0 0 0.2 0.2 {}
+T {clk rise resets clkc directly} 2660 540 0 0 0.2 0.2 {}
+T {clkc is reset straight from the clk pin, so it falls about 25 ps after clk rises,
+before trk rises and the held nodes move.} -200 900 0 0 0.25 0.25 {}
+C {ipin.sym} -500 -1000 0 0 {name=p1 lab=clk}
+C {ipin.sym} -500 -960 0 0 {name=p2 lab=test}
+C {opin.sym} -500 -920 0 0 {name=p3 lab=trk}
+C {opin.sym} -500 -880 0 0 {name=p4 lab=trkb}
+C {opin.sym} -500 -840 0 0 {name=p5 lab=clkc}
+C {iopin.sym} -500 -800 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -500 -760 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -750 0 0 {name=MPIN
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -720 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 -750 0 1 {name=l2 lab=clk}
+C {lab_pin.sym} 220 -780 0 0 {name=l3 lab=clkb}
+C {lab_pin.sym} 220 -750 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=MNIN
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -480 0 0 {name=l6 lab=clkb}
+C {lab_pin.sym} 180 -450 0 1 {name=l7 lab=clk}
+C {lab_pin.sym} 220 -420 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 220 -450 0 0 {name=l9 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -750 0 0 {name=MPPAA
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -720 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 -750 0 1 {name=l12 lab=clk}
+C {lab_pin.sym} 620 -780 0 0 {name=l13 lab=trackb}
+C {lab_pin.sym} 620 -750 0 0 {name=l14 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -750 0 0 {name=MPPAB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -720 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 780 -750 0 1 {name=l17 lab=holdb}
+C {lab_pin.sym} 820 -780 0 0 {name=l18 lab=trackb}
+C {lab_pin.sym} 820 -750 0 0 {name=l19 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=MNPAA
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -480 0 0 {name=l21 lab=trackb}
+C {lab_pin.sym} 580 -450 0 1 {name=l22 lab=clk}
+C {lab_pin.sym} 620 -420 0 0 {name=l23 lab=trackb_stack}
+C {lab_pin.sym} 620 -450 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=MNPAB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -480 0 0 {name=l26 lab=trackb_stack}
+C {lab_pin.sym} 780 -450 0 1 {name=l27 lab=holdb}
+C {lab_pin.sym} 820 -420 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 820 -450 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -750 0 0 {name=MPPBA
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -720 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 1380 -750 0 1 {name=l32 lab=clkb}
+C {lab_pin.sym} 1420 -780 0 0 {name=l33 lab=holdb}
+C {lab_pin.sym} 1420 -750 0 0 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -750 0 0 {name=MPPBB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -720 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 1580 -750 0 1 {name=l37 lab=trackb}
+C {lab_pin.sym} 1620 -780 0 0 {name=l38 lab=holdb}
+C {lab_pin.sym} 1620 -750 0 0 {name=l39 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -450 0 0 {name=MNPBA
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -480 0 0 {name=l41 lab=holdb}
+C {lab_pin.sym} 1380 -450 0 1 {name=l42 lab=clkb}
+C {lab_pin.sym} 1420 -420 0 0 {name=l43 lab=holdb_stack}
+C {lab_pin.sym} 1420 -450 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -450 0 0 {name=MNPBB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -480 0 0 {name=l46 lab=holdb_stack}
+C {lab_pin.sym} 1580 -450 0 1 {name=l47 lab=trackb}
+C {lab_pin.sym} 1620 -420 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1620 -450 0 0 {name=l49 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -750 0 0 {name=MPTK
+l=0.13u
+w=24u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -720 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 2180 -750 0 1 {name=l52 lab=trackb}
+C {lab_pin.sym} 2220 -780 0 0 {name=l53 lab=trk}
+C {lab_pin.sym} 2220 -750 0 0 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -450 0 0 {name=MNTK
+l=0.13u
+w=12u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -480 0 0 {name=l56 lab=trk}
+C {lab_pin.sym} 2180 -450 0 1 {name=l57 lab=trackb}
+C {lab_pin.sym} 2220 -420 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 2220 -450 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -750 0 0 {name=MPTB
+l=0.13u
+w=32u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -720 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 2580 -750 0 1 {name=l62 lab=holdb}
+C {lab_pin.sym} 2620 -780 0 0 {name=l63 lab=trkb}
+C {lab_pin.sym} 2620 -750 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -450 0 0 {name=MNTB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -480 0 0 {name=l66 lab=trkb}
+C {lab_pin.sym} 2580 -450 0 1 {name=l67 lab=holdb}
+C {lab_pin.sym} 2620 -420 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 2620 -450 0 0 {name=l69 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPARA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 180 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 180 150 0 1 {name=l72 lab=test}
+C {lab_pin.sym} 220 120 0 0 {name=l73 lab=armb}
+C {lab_pin.sym} 220 150 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPARB
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 180 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 380 150 0 1 {name=l77 lab=clkb}
+C {lab_pin.sym} 420 120 0 0 {name=l78 lab=armb}
+C {lab_pin.sym} 420 150 0 0 {name=l79 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=MNARA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 420 0 0 {name=l81 lab=armb}
+C {lab_pin.sym} 180 450 0 1 {name=l82 lab=test}
+C {lab_pin.sym} 220 480 0 0 {name=l83 lab=armb_stack}
+C {lab_pin.sym} 220 450 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MNARB
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 420 0 0 {name=l86 lab=armb_stack}
+C {lab_pin.sym} 380 450 0 1 {name=l87 lab=clkb}
+C {lab_pin.sym} 420 480 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 420 450 0 0 {name=l89 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPDL
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 180 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 980 150 0 1 {name=l92 lab=armb}
+C {lab_pin.sym} 1020 120 0 0 {name=l93 lab=delay}
+C {lab_pin.sym} 1020 150 0 0 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MNDL
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 420 0 0 {name=l96 lab=delay}
+C {lab_pin.sym} 980 450 0 1 {name=l97 lab=armb}
+C {lab_pin.sym} 1020 480 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 1020 450 0 0 {name=l99 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CDL
+model=cap_cmim
+w=2u
+l=2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 770 0 0 {name=l101 lab=delay}
+C {lab_pin.sym} 1200 830 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MPDB
+l=0.13u
+w=6u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 180 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 1780 150 0 1 {name=l105 lab=delay}
+C {lab_pin.sym} 1820 120 0 0 {name=l106 lab=delayb}
+C {lab_pin.sym} 1820 150 0 0 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MNDB
+l=0.13u
+w=3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 420 0 0 {name=l109 lab=delayb}
+C {lab_pin.sym} 1780 450 0 1 {name=l110 lab=delay}
+C {lab_pin.sym} 1820 480 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1820 450 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPCCA
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 30 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 2180 0 0 1 {name=l115 lab=delayb}
+C {lab_pin.sym} 2220 -30 0 0 {name=l116 lab=clkc_stack}
+C {lab_pin.sym} 2220 0 0 0 {name=l117 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=MPCCB
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 280 0 0 {name=l119 lab=clkc_stack}
+C {lab_pin.sym} 2180 250 0 1 {name=l120 lab=clk}
+C {lab_pin.sym} 2220 220 0 0 {name=l121 lab=clkc}
+C {lab_pin.sym} 2220 250 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 550 0 0 {name=MNCCA
+l=0.13u
+w=6u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 520 0 0 {name=l124 lab=clkc}
+C {lab_pin.sym} 2180 550 0 1 {name=l125 lab=delayb}
+C {lab_pin.sym} 2220 580 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 2220 550 0 0 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 550 0 0 {name=MNCCB
+l=0.13u
+w=6u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 520 0 0 {name=l129 lab=clkc}
+C {lab_pin.sym} 2580 550 0 1 {name=l130 lab=clk}
+C {lab_pin.sym} 2620 580 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 2620 550 0 0 {name=l132 lab=vss}

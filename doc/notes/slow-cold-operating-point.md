@@ -1,0 +1,8 @@
+# No operating point at slow_cold
+
+Every lane bench stopped at slow_cold with 'Transient op failed, timestep too small' and NaN on the bias and follower nodes.
+The bias alone and the buffer with ideal bias voltages both converged, so the failure came from the two together, with the self-heating nodes of the npn13G2 devices at -20 C.
+Gmin stepping, a larger gmin and node sets on the bias nodes did not help.
+
+Fix: every bench sets `.option rshunt=1e12`, which puts 1 Tohm from each node to ground.
+The shunt carries picoamperes and its noise current is under 1e-16 A/rtHz, so no figure moves.
