@@ -51,10 +51,9 @@ choldn holdn 0 20f
 
 xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vccan vddn 0 cislane
 
-* Zero-current state of the bias core
-.ic v(xlane.xbias.pgate)=0 v(xlane.xbias.ngate)=0 v(xlane.xbias.nsource)=0
-+   v(xlane.xbias.start_gate)=0 v(xlane.xbias.start_source)=0
-+   v(xlane.vbn)=0 v(xlane.vb2)=0
+* Both cases start with VCCA at 0 V, where the operating point is the bias
+* core's zero-current state. An .ic on the core nodes is not used, because
+* the npn13G2 self-heating nodes then fail the first operating point.
 
 * 1 Tohm from every node lets the operating point converge at slow_cold,
 * where the bias and the followers otherwise end in NaN.

@@ -34,10 +34,11 @@ vfuse  fuse  0 0
 vfuse5 fuse5 0 {vdd}
 
 * The bridges carry 10 ps instead of their 1 ns default, because the decision
-* arrives less than 0.2 ns before the next clock edge.
+* arrives less than 0.2 ns before the next clock edge. One threshold, because
+* a pass through the unknown state counts as a second posedge.
 aread [clk rst_n start cmp fuse5 fuse fuse fuse fuse fuse]
 + [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0] read_bridge
-.model read_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model read_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 atrim [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0]
 + [dtest dswap dt5 dt4 dt3 dt2 dt1 dt0 dc5 dc4 dc3 dc2 dc1 dc0 dclamp ddone] cislane_trim_model

@@ -100,7 +100,7 @@ def held_mv(time, trace, cycles):
 
 def bits_to_code(levels, threshold):
     weights = 2 ** np.arange(5, -1, -1)
-    return (np.asarray(levels) > threshold).astype(int) @ weights
+    return weights @ (np.asarray(levels) > threshold).astype(int)
 
 
 def pass_codes(test, swap, trial, decision):
