@@ -51,22 +51,23 @@ meas tran early0 find held at=11.95n
 meas tran waited0 find held at=11.95n
 meas tran late0 find held at=39.95n
 meas tran early1 find held at=43.95n
-meas tran waited1 find held at=43.95n
+meas tran waited1 find held at=45.95n
 meas tran late1 find held at=71.95n
 meas tran early2 find held at=75.95n
-meas tran waited2 find held at=75.95n
+meas tran waited2 find held at=81.95n
 meas tran late2 find held at=103.95n
 meas tran early3 find held at=107.95n
-meas tran waited3 find held at=107.95n
+meas tran waited3 find held at=117.95n
 meas tran late3 find held at=135.95n
 meas tran early4 find held at=139.95n
-meas tran waited4 find held at=149.95n
+meas tran waited4 find held at=151.95n
 meas tran late4 find held at=167.95n
 meas tran early5 find held at=171.95n
-meas tran waited5 find held at=181.95n
+meas tran waited5 find held at=187.95n
 meas tran late5 find held at=199.95n
 
-* worst error at the controller's wait, and the raw 2 ns error of each bit
+* worst error at the controller's wait for each bit (1, 2, 4, 6, 7 and 9
+* cycles), and the raw 2 ns error of each bit
 let settle_error_mv = 0
 let error0 = abs(waited0 - late0)
 if error0 > settle_error_mv

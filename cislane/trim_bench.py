@@ -25,7 +25,7 @@ CORNER_COLUMNS = ["holdp", "holdn"]
 
 # Cycles whose held samples are averaged (sample k is read just before edge k+1)
 PRETRIM_CYCLES = range(4, 12)
-TRIMMED_CYCLES = range(51, 59)
+TRIMMED_CYCLES = range(76, 84)
 CORNER_CYCLES = range(4, 12)
 CODE31_CYCLES = range(19, 23)
 CODE32_CYCLES = range(28, 32)

@@ -4,9 +4,7 @@
 
 `timescale 1ns / 1ps
 
-module cislane_trim #(
-    parameter int unsigned SETTLE_CYCLES = 5
-) (
+module cislane_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -35,7 +33,7 @@ module cislane_trim #(
     logic [2:0] bit_index;
     logic [5:0] result;
     logic [5:0] first_code;
-    logic [2:0] wait_count;
+    logic [3:0] wait_count;
 
     logic [5:0] trial;
     logic       keep;
@@ -43,6 +41,20 @@ module cislane_trim #(
     logic [6:0] code_sum;
 
     assign trial = result | (6'd1 << bit_index);
+
+    // Extra cycles before a trial is read. The followers' self-heating leaves
+    // a tail of several nanoseconds after each code step, in proportion to
+    // the step, so the larger steps wait longer.
+    function automatic logic [3:0] settle_cycles(input logic [2:0] index);
+        case (index)
+            3'd5:    return 4'd8;
+            3'd4:    return 4'd6;
+            3'd3:    return 4'd5;
+            3'd2:    return 4'd3;
+            3'd1:    return 4'd1;
+            default: return 4'd0;
+        endcase
+    endfunction
 
     // A high decision means the held offset is still positive, so the bit is
     // kept. The second pass crosses the comparator inputs and inverts the
@@ -66,7 +78,7 @@ module cislane_trim #(
             bit_index   <= 3'd5;
             result      <= 6'd0;
             first_code  <= 6'd0;
-            wait_count  <= 3'd0;
+            wait_count  <= 4'd0;
             code        <= 6'd0;
             clamp       <= 1'b0;
             done        <= 1'b0;
@@ -78,15 +90,15 @@ module cislane_trim #(
                         second_pass <= 1'b0;
                         bit_index   <= 3'd5;
                         result      <= 6'd0;
-                        wait_count  <= SETTLE_CYCLES[2:0];
+                        wait_count  <= settle_cycles(3'd5);
                         clamp       <= 1'b0;
                         done        <= 1'b0;
                     end
                 end
 
                 SEARCH: begin
-                    if (wait_count != 3'd0) begin
-                        wait_count <= wait_count - 3'd1;
+                    if (wait_count != 4'd0) begin
+                        wait_count <= wait_count - 4'd1;
                     end else begin
                         if (bit_index == 3'd0) begin
                             if (last_code == 6'd0 || last_code == 6'd63) clamp <= 1'b1;
@@ -96,7 +108,7 @@ module cislane_trim #(
                                 second_pass <= 1'b1;
                                 bit_index   <= 3'd5;
                                 result      <= 6'd0;
-                                wait_count  <= SETTLE_CYCLES[2:0];
+                                wait_count  <= settle_cycles(3'd5);
                             end else begin
                                 code  <= code_sum[6:1];
                                 state <= FINISHED;
@@ -104,10 +116,8 @@ module cislane_trim #(
                             end
                         end else begin
                             if (keep) result <= trial;
-                            bit_index <= bit_index - 3'd1;
-
-                            // self-heating of the follower settles in about 5 ns
-                            wait_count <= (bit_index == 3'd5) ? SETTLE_CYCLES[2:0] : 3'd0;
+                            bit_index  <= bit_index - 3'd1;
+                            wait_count <= settle_cycles(bit_index - 3'd1);
                         end
                     end
                 end
@@ -118,7 +128,7 @@ module cislane_trim #(
                         second_pass <= 1'b0;
                         bit_index   <= 3'd5;
                         result      <= 6'd0;
-                        wait_count  <= SETTLE_CYCLES[2:0];
+                        wait_count  <= settle_cycles(3'd5);
                         clamp       <= 1'b0;
                         done        <= 1'b0;
                     end
