@@ -12,7 +12,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS       := $(basename $(notdir $(wildcard xschem/cislane_*.sch)))
 NETLISTS    := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl sim test signoff clean
+.PHONY: all netlist rtl sim test signoff plots clean
 
 all: netlist rtl
 
@@ -55,6 +55,10 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet curves, drawn from the last signoff run
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

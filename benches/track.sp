@@ -99,6 +99,7 @@ let held = v(holdp) - v(holdn)
 let follower = v(xlane.outp) - v(xlane.outn)
 let held_db = db(held)
 let follower_db = db(follower)
+wrdata track_ac.txt held_db follower_db
 meas ac held_low find held_db at=1e6
 meas ac follower_low find follower_db at=1e6
 let held_edge = held_low - 3

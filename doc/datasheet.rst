@@ -1,0 +1,140 @@
+.. ===========================================================================
+.. datasheet.rst      Cislane sampling front end datasheet
+.. ===========================================================================
+
+Cislane sampling front end
+==========================
+
+1 Description
+-------------
+
+Cislane is the sampling front end of one lane of a four-way interleaved 8-bit
+2 GS/s ADC, a hard macro in IHP SG13G2. Each side has an npn13G2 emitter
+follower that drives a 400 fF cap_cmim sampling capacitor through a
+bootstrapped sg13_lv NMOS switch at 500 MS/s. A cascode npn13G2 under each
+follower pushes the current of a replica capacitor, driven from the input,
+into the follower output, so the follower current stays nearly constant while
+the sampling capacitor charges (Ali et al., "A 16-bit 250-MS/s IF Sampling
+Pipelined ADC With Background Calibration", IEEE JSSC, December 2010,
+section III). A 6-bit current DAC trims the lane offset. In test mode a
+StrongARM comparator reads the held output, and a successive-approximation
+controller finds the trim code twice, with the comparator inputs crossed and
+its decision inverted the second time, and averages the two codes.
+
+Track is clk high and hold is clk low, so the sample is taken on the falling
+edge of clk. The held sample is read 50 ps before the next rising edge.
+
+2 Blocks
+--------
+
+The lane is the hand-written subcircuit ``spice/cislane.spice``. It
+instantiates the leaf cells below, each one xschem schematic in ``xschem/``,
+and carries the estimated wire loads on the nets between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Supply
+   * - cislane_buffer
+     - Per side: follower Q1 as 10 separate npn13G2 units, collector resistor
+       Rc (rppd, 41 ohm) with 0.9 pF of MIM decoupling, cascode injector Q2
+       (four units), replica cap_cmim Cr, sinks M1 (150 units, 2.5 mA, under
+       Q2) and M3 (30 units, 0.65 mA, at the output), sampling cap_cmim Cs
+       (400 fF)
+     - VCCA
+   * - cislane_sampler
+     - Two bootstrapped sg13_lv NMOS switches with cross-coupled dummies, a
+       cascoded gate discharge and the boost PMOS well on the bootstrap
+       capacitor top plate
+     - VDD
+   * - cislane_clkgen
+     - Non-overlapping track phases from a cross-coupled NAND latch, and the
+       comparator clock about 200 ps after the sampling edge, gated by test
+     - VDD
+   * - cislane_comp
+     - PMOS-input StrongARM comparator, transmission-gate swap switches and an
+       output SR latch
+     - VDD
+   * - cislane_trimdac
+     - 6-bit binary NMOS current-steering DAC, cascoded units, one bit steering
+       its current to outp or outn
+     - VDD, current from idac
+   * - cislane_bias
+     - Beta multiplier (rppd) with start-up, vbn for the sinks, vb2 for the
+       cascode bases and the 15 uA DAC reference
+     - VCCA
+
+3 Pins
+------
+
+The lane pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - Differential input, 1.4 V common mode, 0.8 Vppd, from 50 ohm
+   * - holdp, holdn
+     - out
+     - Held output to the ADC core, loaded with 20 fF in every bench
+   * - clk
+     - in
+     - 500 MHz sampling clock, 50% duty, 20 ps edges in benches
+   * - test
+     - in
+     - Test mode. The comparator is clocked and its swap switches follow swap
+   * - swap
+     - in
+     - Comparator inputs crossed
+   * - trim5 to trim0
+     - in
+     - Offset code. A higher code lowers holdp less holdn by about 0.3 mV a step
+   * - cmp
+     - out
+     - Comparator decision, held until the next comparison
+   * - vcca, vdd, vss
+     - supply
+     - 1.71 to 1.89 V, 1.14 to 1.26 V, ground
+
+The trim controller ``rtl/cislane_trim.sv`` runs on clk. Its ports are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - Lane clock, asynchronous active-low reset
+   * - start
+     - in
+     - Starts a trim when sampled high
+   * - cmp
+     - in
+     - Comparator decision
+   * - fuse[5:0]
+     - in
+     - Fused code, passed to trim in mission mode
+   * - test, swap
+     - out
+     - Drive the lane pins of the same name during a trim
+   * - trim[5:0]
+     - out
+     - Trial code during a trim, the result after it, fuse otherwise
+   * - code[5:0]
+     - out
+     - Averaged result, held for the fuses
+   * - clamp
+     - out
+     - Asserted when either pass ends at code 0 or 63
+   * - done
+     - out
+     - Asserted when the result is on code
