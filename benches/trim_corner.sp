@@ -48,7 +48,7 @@ cadcn holdn 0 20f
 
 .control
 save v(holdp) v(holdn)
-tran 50p 64n
+tran 100p 64n
 linearize
 wrdata trace.txt v(holdp) v(holdn)
 .endc

@@ -138,3 +138,47 @@ the following table.
    * - done
      - out
      - Asserted when the result is on code
+
+4 Production trim
+-----------------
+
+The offset is trimmed once in production, with the inputs shorted at the
+1.4 V common mode and the clock running at 500 MHz:
+
+1. Release rst_n with fuse at any code, and assert start for one clock edge.
+2. The controller asserts test and runs the first pass with swap low. Each
+   bit's trial is read after a settling wait of 9, 7, 6, 4, 2 and 1 clock
+   cycles for bits 5 to 0, so a pass takes 29 cycles.
+3. The second pass runs with swap high and the decision inverted, so the
+   comparator offset enters the two pass codes with opposite sign.
+4. code is the mean of the two pass codes, rounded half up, and done is
+   asserted 59 cycles (118 ns) after start. The lane is rejected when clamp
+   is high, because a pass ended at code 0 or 63.
+5. The fuses are blown to code. In mission mode trim follows fuse.
+
+A higher code steers more of the DAC current out of outp, which lowers
+holdp less holdn. The held offset with that code is the figure of rows
+offset_trimmed (27 C, nominal supplies) and offset_corner (the same code at the
+corner). The trim transient is noiseless, so the decision noise of the
+comparator and the held nodes is not part of these figures.
+
+5 Exceptions and estimates
+--------------------------
+
+The switch, its input device and its bottom-plate device share the boosted
+gate, whose voltage to the bulk reaches about 1.94 V at fast_hot. It exceeds
+1.65 V only while their channels are inverted, which shields the oxide. Every
+other sg13_lv voltage across gate and source, gate and drain, or drain and
+source stays under 1.65 V (rows lv_voltage and lv_voltage_startup).
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the output noise is an estimate from .noise with the switch held
+on, including the kT/C of the sampling capacitors. A DC solution can't hold
+the charge of a bootstrap capacitor, so in the track bench a source with
+100 ohm in series holds each bootstrap capacitor at the voltage measured in the
+same run's transient. Its share of the output noise is printed (row
+noise_keeper), and a lone rppd is checked against 4kT/R in the same run (row
+noise_rppd).
+
+Every bench sets a 1 Tohm shunt from each node to ground, because the
+operating point does not converge at slow_cold without it.
