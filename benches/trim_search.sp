@@ -8,8 +8,9 @@
 .include lane.spice
 .include controller.spice
 * 1 Tohm from every node lets the operating point converge at slow_cold,
-* where the bias and the followers otherwise end in NaN.
-.option method=gear reltol=1e-4 rshunt=1e12
+* where the bias and the followers otherwise end in NaN. Some mismatch samples
+* at slow_cold also need a gmin of 10 pS.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 
 * ----------------------------------------------------------------------------
 * Supplies, shorted inputs, clock

@@ -6,3 +6,6 @@ Gmin stepping, a larger gmin and node sets on the bias nodes did not help.
 
 Fix: every bench sets `.option rshunt=1e12`, which puts 1 Tohm from each node to ground.
 The shunt carries picoamperes and its noise current is under 1e-16 A/rtHz, so no figure moves.
+
+In the first full sign-off run the trim bench's corner deck still failed its operating point for mismatch samples 4 and 9 at slow_cold.
+A gmin of 10 pS (default 1 pS), a shunt of 1 Gohm or node sets on the bias and follower nodes each let those samples converge; the trim decks now set gmin=1e-11.
