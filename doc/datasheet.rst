@@ -182,3 +182,33 @@ noise_rppd).
 
 Every bench sets a 1 Tohm shunt from each node to ground, because the
 operating point does not converge at slow_cold without it.
+
+6 Performance
+-------------
+
+The results of every row, with the run that made them, are tabled in the
+README. Both curves below are from the sign-off run of commit 390ff8c on the
+schematic, drawn by ``scripts/plots.py`` (``make plots``).
+
+.. figure:: figures/lane_spectrum_tt.png
+
+   Spectrum of 64 held samples at tt for a 960.9375 MHz input of 0.8 Vppd
+   (lane bench). The fundamental folds to bin 5, and the largest spur is the
+   third harmonic at -70.9 dBc.
+
+.. figure:: figures/track_response.png
+
+   Response from the 50 ohm source to the held nodes with the switch held on
+   (track bench). The -3 dB bandwidth is 3.47 GHz at slow_hot and 5.55 GHz at
+   fast_cold.
+
+7 Open items
+------------
+
+The trim does not yet reach its limits. The comparator's error in test mode
+stays with the held nodes, so the two passes do not cancel it, and trimmed
+offsets reach 4.3 mV. The comparator is a double-tail latch, not a StrongARM,
+and its offset sigma is 4.0 mV. The buffer core is not drawn, so no figure is
+from an extracted layout. The Python model, the controller's self-checking
+bench, reset test and flow are not built. ``signoff/pending`` lists each item
+with its figure.

@@ -24,7 +24,47 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/cislane.toml` of commit 390ff8c, with all cells simulated from their schematics (no layout is drawn yet) and the trim controller in `d_cosim`.
+The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each corner.
+No figure comes from a model or an extracted layout.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_typical (SINAD at tt) | at least 44 dB | 68.7 dB | met |
+| function (SINAD, every corner) | at least 44 dB | 65.0 dB (slow_hot) to 68.7 dB | met |
+| sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 70.9 dBc | met |
+| sfdr (every corner) | at least 50 dBc, extracted | 65.4 dBc (slow_hot) to 70.9 dBc | met on the schematic, core not drawn |
+| vce (largest npn13G2 VCE) | at most 1.5 V | 1.44 V (fast_cold) | met |
+| power (tt) | at most 18 mW | 13.5 mW | met |
+| bandwidth (switch on) | at least 1.6 GHz, extracted | 3.47 GHz (slow_hot) to 5.55 GHz | met on the schematic, core not drawn |
+| noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 150 to 194 uVrms (fast_hot) | met |
+| stability (peaking) | at most 1 dB | 0 dB | met |
+| startup (either ramp order) | at most 2 us | 0.22 to 0.69 us (slow_cold) | met |
+| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.12 to 4.3 mV | not met |
+| offset_corner (same code at the corner) | at most 2.5 mV | 0.003 to 5.4 mV | not met |
+| offset_pretrim_sigma (reported) | none | 2.14 mV at tt | reported |
+| replica_hd3 (stretch) | at least 10 dB | 12.5 dB (-90.2 dBc joined) | met |
+| model_sfdr, interleave_spur, model_error_db | | model not built | open |
+| logic_bench, logic_reset, flow_violations, flow_slack | | not built | open |
+
+The project's own rows from the same run are given in the following table.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| lv_voltage (sampler, mission mode) | at most 1.65 V | 1.61 V (fast_cold) | met |
+| lv_voltage_startup (whole lane, power-up) | at most 1.65 V | 1.26 V | met |
+| startup_release (start-up branch at the end) | at most 1% | 1.1e-5 % | met |
+| startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.63 to 4.83 mA | met |
+| noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.002% | met |
+| noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.000 | met |
+| trim_clamp | 0 | 1 in sample 10 at four corners | not met |
+| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.07 to 0.61 mV | not met |
+| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 4.04 mV | not met |
+| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.78 ns, 4 of 10 seeds undecided | not met |
+| dac_settling (at the controller's wait) | at most 0.075 mV | 0.13 mV | not met |
+
+What is not met or not built yet stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far.
+The run took 52 minutes on 8 cores and 329 CPU minutes, most of it in the trim bench.
 
 ## Use
 
