@@ -96,3 +96,42 @@ the covering file.
        the longer time printed, and a failing time unless the follower
        current matches its share of the core current.
      - ``benches/startup.sp`` (row startup, row startup_current)
+
+2 Status
+--------
+
+The first full sign-off run (commit 390ff8c, schematic) gave the following
+status for the tests of each finding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Status
+   * - D1
+     - Open. The comparator offset sigma is 4.0 mV against 1.4 mV, and sample
+       10 clamps at four corners.
+   * - D2
+     - Reported: pre-trim sigma 2.14 mV at tt over 10 seeds.
+   * - D3
+     - Open. The step across the major carry is 0.07 to 0.61 mV, and 0.13 mV
+       of self-heating tail is left at the MSB's wait. The controller now waits
+       9, 7, 6, 4, 2 and 1 cycles for bits 5 to 0.
+   * - D4
+     - Open. The PMOS-input StrongARM did not decide at ss within 0.7 ns with
+       at most 40 fF on each held node, so the cell is a double-tail latch,
+       which decides in 0.78 to 0.91 ns and misses 4 of 10 seeds.
+   * - D5
+     - Met: 1.61 V in the lane (fast_cold), 1.26 V at power-up.
+   * - D6
+     - Met: start-up branch at 1.1e-5 % of the core current, and the planted
+       fault fails row startup.
+   * - D7
+     - Not built (model).
+   * - D8
+     - Open. The run took 329 CPU minutes (52 minutes on 8 cores) against 240.
+   * - D9
+     - Met: 12.5 dB at tt, with -90.2 dBc joined.
+   * - S1
+     - Met: 0.22 to 0.69 us over both orders and the fast ramp at every
+       corner.
