@@ -84,7 +84,7 @@ module cislane_trim (
             done        <= 1'b0;
         end else begin
             case (state)
-                IDLE: begin
+                IDLE, FINISHED: begin
                     if (start) begin
                         state       <= SEARCH;
                         second_pass <= 1'b0;
@@ -119,18 +119,6 @@ module cislane_trim (
                             bit_index  <= bit_index - 3'd1;
                             wait_count <= settle_cycles(bit_index - 3'd1);
                         end
-                    end
-                end
-
-                FINISHED: begin
-                    if (start) begin
-                        state       <= SEARCH;
-                        second_pass <= 1'b0;
-                        bit_index   <= 3'd5;
-                        result      <= 6'd0;
-                        wait_count  <= settle_cycles(3'd5);
-                        clamp       <= 1'b0;
-                        done        <= 1'b0;
                     end
                 end
 

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cislane_buffer.sch   linearized emitter follower pair} -400 -700 0 0 0.5 0.5 {}
+T {----------------------------------------------------------
+cislane_buffer.sch   Linearized emitter follower pair
+----------------------------------------------------------} -400 -780 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=repp}
