@@ -100,8 +100,8 @@ the covering file.
 2 Status
 --------
 
-The first full sign-off run (commit 390ff8c, schematic) gave the following
-status for the tests of each finding.
+The sign-off run of commit 415ea7f (schematic) gave the following status for
+the tests of each finding.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ status for the tests of each finding.
      - Status
    * - D1
      - Open. The comparator offset sigma is 4.0 mV against 1.4 mV, and sample
-       10 clamps at four corners.
+       10 clamps at every corner.
    * - D2
      - Reported: pre-trim sigma 2.14 mV at tt over 10 seeds.
    * - D3
@@ -129,7 +129,8 @@ status for the tests of each finding.
    * - D7
      - Not built (model).
    * - D8
-     - Open. The run took 329 CPU minutes (52 minutes on 8 cores) against 240.
+     - Open. The run took 338 CPU minutes of bench time (44 minutes on 8
+       cores) against 240, 297 of them in the trim bench.
    * - D9
      - Met: 12.5 dB at tt, with -90.2 dBc joined.
    * - S1

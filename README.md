@@ -24,7 +24,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/cislane.toml` of commit 390ff8c, with all cells simulated from their schematics (no layout is drawn yet) and the trim controller in `d_cosim`.
+Every figure below comes from the `signoff run signoff/cislane.toml` of `.ci/run` on a clean clone of commit 415ea7f, with all cells simulated from their schematics (no layout is drawn yet) and the trim controller in `d_cosim`.
 The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each corner.
 No figure comes from a model or an extracted layout.
 
@@ -40,8 +40,8 @@ No figure comes from a model or an extracted layout.
 | noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 150 to 194 uVrms (fast_hot) | met |
 | stability (peaking) | at most 1 dB | 0 dB | met |
 | startup (either ramp order) | at most 2 us | 0.22 to 0.69 us (slow_cold) | met |
-| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.12 to 4.3 mV | not met |
-| offset_corner (same code at the corner) | at most 2.5 mV | 0.003 to 5.4 mV | not met |
+| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.12 to 4.29 mV, 37 of 50 samples over | not met |
+| offset_corner (same code at the corner) | at most 2.5 mV | 0.003 to 5.40 mV, 15 of 50 samples over | not met |
 | offset_pretrim_sigma (reported) | none | 2.14 mV at tt | reported |
 | replica_hd3 (stretch) | at least 10 dB | 12.5 dB (-90.2 dBc joined) | met |
 | model_sfdr, interleave_spur, model_error_db | | model not built | open |
@@ -57,14 +57,14 @@ The project's own rows from the same run are given in the following table.
 | startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.63 to 4.83 mA | met |
 | noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.002% | met |
 | noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.000 | met |
-| trim_clamp | 0 | 1 in sample 10 at four corners | not met |
+| trim_clamp | 0 | 1 in sample 10 at every corner | not met |
 | trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.07 to 0.61 mV | not met |
 | comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 4.04 mV | not met |
 | comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.78 ns, 4 of 10 seeds undecided | not met |
 | dac_settling (at the controller's wait) | at most 0.075 mV | 0.13 mV | not met |
 
 What is not met or not built yet stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far.
-The run took 52 minutes on 8 cores and 329 CPU minutes, most of it in the trim bench.
+The run took 44 minutes on 8 cores and 338 CPU minutes of bench time, 297 of them in the trim bench.
 
 ## Use
 

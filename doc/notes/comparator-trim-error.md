@@ -1,6 +1,6 @@
 # Trim ends millivolts off with the first comparator
 
-In the first full sign-off run the trim bench at tt left held offsets of 0.2 to 3.3 mV after trim over the first eight mismatch samples, against 1.0 mV.
+In the first full sign-off run the trim bench left held offsets of 0.12 to 4.3 mV after trim, against 1.0 mV, and 0.2 to 3.3 mV at tt.
 In sample 1 both passes ended near code 13, where the held offset in mission mode is +3.3 mV, although the two passes cross the comparator inputs.
 The same sample with an ideal comparator in place of cislane_comp ends at 0.14 mV, so the DAC, the controller and the search sequence are not the cause.
 
