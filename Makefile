@@ -45,19 +45,25 @@ build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
 # Simulation and tests
 # ----------------------------------------------------------------------------
 
-sim: all
+# Python packages, installed once per requirements.txt
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+sim: all build/python.stamp
 	signoff sim signoff/cislane.toml lane --corner tt
 
-test: all
+test: all build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all build/python.stamp
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # Datasheet curves, drawn from the last signoff run
-plots:
+plots: build/python.stamp
 	$(PYTHON) scripts/plots.py
 
 clean:

@@ -28,7 +28,7 @@ def figures(record):
         "sfdr_dbc": spectrum.sfdr_dbc(record, signal_bin),
         "hd2_dbc": spectrum.harmonic_dbc(record, signal_bin, 2, CYCLES),
         "hd3_dbc": spectrum.harmonic_dbc(record, signal_bin, 3, CYCLES),
-        "amplitude_mv": 1e3 * spectrum.amplitude(record, signal_bin),
+        "amplitude_peak_mv": 1e3 * spectrum.peak_amplitude(record, signal_bin),
     }
 
 

@@ -74,5 +74,6 @@ def harmonic_dbc(samples, signal_bin, order, cycles):
     return 10.0 * np.log10(spectrum[target] / signal)
 
 
-def amplitude(samples, signal_bin):
-    return float(np.sqrt(power_spectrum(samples)[signal_bin]))
+def peak_amplitude(samples, signal_bin):
+    """Peak amplitude of the tone in one bin; the one-sided bin power is its mean square."""
+    return float(np.sqrt(2.0 * power_spectrum(samples)[signal_bin]))

@@ -32,8 +32,13 @@ def test_fundamental_and_harmonics_fold_as_planned():
 # Known answers
 # ============================================================================
 
-def test_amplitude_of_pure_tone():
-    assert spectrum.amplitude(tone(0.4), SIGNAL_BIN) == pytest.approx(0.4 / np.sqrt(2), rel=1e-9)
+def test_peak_amplitude_of_pure_tone():
+    assert spectrum.peak_amplitude(tone(0.4), SIGNAL_BIN) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_peak_amplitude_is_not_the_rms_value():
+    rms = 0.4 / np.sqrt(2)
+    assert abs(spectrum.peak_amplitude(tone(0.4), SIGNAL_BIN) - rms) > 0.1
 
 
 def test_sfdr_of_set_third_harmonic():

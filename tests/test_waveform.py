@@ -33,7 +33,7 @@ def test_lane_record_recovers_tone_of_held_staircase(tmp_path):
     write_table(tmp_path / "held.txt", time, np.repeat(level, 2))
     record = post_lane.held_record(tmp_path / "held.txt")
     results = post_lane.figures(record)
-    assert results["amplitude_mv"] == pytest.approx(1e3 * 0.3 / np.sqrt(2), rel=1e-6)
+    assert results["amplitude_peak_mv"] == pytest.approx(300.0, rel=1e-6)
     assert results["sfdr_dbc"] > 200
 
 
