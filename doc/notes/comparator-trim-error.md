@@ -7,7 +7,7 @@ The same sample with an ideal comparator in place of cislane_comp ends at 0.14 m
 ## Per-decision record
 
 Sample 1 at tt was run again with the double-tail cell (the search deck of the trim bench, with clkc and the comparator's inner inputs vip and vin saved, no other change).
-It ended again at pass codes 13 and 14 and code 14 read back from the controller, with 3.28 mV held in mission mode at code 13.
+It ended again at pass codes 12 and 14 and the averaged code 13, with 3.28 mV held in mission mode at code 13.
 Each row below is one decision of the last four trials of each pass: the held difference holdp - holdn at the rising edge of clkc (210 ps after the sampling edge), the difference vip - vin that the input pair sees at that instant, the decision cmp that the controller samples at the next clk edge, and the bit the controller keeps (the second pass inverts the decision).
 
 | Pass | Trial code | Held at clkc (mV) | vip - vin at clkc (mV) | cmp | Bit kept |
