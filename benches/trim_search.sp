@@ -26,18 +26,18 @@ vclk  clks 0 pulse(0 {vdd} 0 20p 20p 980p 2n)
 rclk  clks clk 50
 
 * ----------------------------------------------------------------------------
-* Controller: reset until 3 ns, start sampled at the 28 ns edge
+* Controller: reset until 1 ns, start sampled at the 4 ns edge
 * ----------------------------------------------------------------------------
 
-vrst   rst_n 0 pwl(0 0 3n 0 3.02n {vdd})
-vstart start 0 pwl(0 0 26.5n 0 26.52n {vdd} 28.5n {vdd} 28.52n 0)
+* Blank fuses, as in production, so the first trial is a 32-code jump.
+vrst   rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
+vstart start 0 pwl(0 0 2.5n 0 2.52n {vdd} 4.5n {vdd} 4.52n 0)
 vfuse  fuse  0 0
-vfuse5 fuse5 0 {vdd}
 
 * The bridges carry 10 ps instead of their 1 ns default, because the decision
 * arrives less than 0.2 ns before the next clock edge. One threshold, because
 * a pass through the unknown state counts as a second posedge.
-aread [clk rst_n start cmp fuse5 fuse fuse fuse fuse fuse]
+aread [clk rst_n start cmp fuse fuse fuse fuse fuse fuse]
 + [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0] read_bridge
 .model read_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 

@@ -24,7 +24,8 @@ SEARCH_COLUMNS = ["holdp", "holdn", "cmp", "test", "swap", "done", "clamp",
 CORNER_COLUMNS = ["holdp", "holdn"]
 
 # Cycles whose held samples are averaged (sample k is read just before edge k+1)
-PRETRIM_CYCLES = range(4, 12)
+PRETRIM_READS = 4
+FIRST_TRIAL = 32
 TRIMMED_CYCLES = range(76, 84)
 CORNER_CYCLES = range(4, 12)
 CODE31_CYCLES = range(19, 23)
@@ -122,6 +123,22 @@ def pass_codes(test, swap, trial, decision):
     return codes
 
 
+def first_trial_cycles(test, swap, trial, count=PRETRIM_READS):
+    """The last `count` cycles of the first trial, code 32 with the inputs straight.
+
+    Code 32 is the untrimmed mid-scale and is tried first, so the held offset at
+    the end of its wait is the offset before trim.
+    """
+    cycles = np.flatnonzero(test & ~swap & (trial == FIRST_TRIAL))
+    if cycles.size == 0:
+        raise MeasurementError(f"the search never tried code {FIRST_TRIAL}")
+    breaks = np.flatnonzero(np.diff(cycles) != 1)
+    run = cycles[:breaks[0] + 1] if breaks.size else cycles
+    if run.size < count:
+        raise MeasurementError(f"the first trial lasted {run.size} cycles, fewer than {count}")
+    return run[-count:]
+
+
 def averaged_code(first, second):
     return (first + second + 1) // 2
 
@@ -135,6 +152,7 @@ def search_figures(time, trace, vdd):
     decision = level["cmp"] > threshold
     trial = bits_to_code([level[f"trim{bit}"] for bit in range(5, -1, -1)], threshold)
     first, second = pass_codes(test, swap, trial, decision)
+    pretrim = first_trial_cycles(test, swap, trial)
     final = [level[f"code{bit}"][-1] for bit in range(5, -1, -1)]
     code = int(bits_to_code(np.array(final)[:, None], threshold)[0])
     if code != averaged_code(first, second):
@@ -146,6 +164,7 @@ def search_figures(time, trace, vdd):
         "pass2_code": second,
         "code": code,
         "clamp": int(level["clamp"][-1] > threshold),
+        "pretrim_cycles": pretrim,
     }
 
 
@@ -171,7 +190,7 @@ def main():
     run_deck(search, root / "benches" / "trim_search.sp")
     time, trace = read_trace(search / "trace.txt", SEARCH_COLUMNS)
     figures = search_figures(time, trace, NOMINAL["vdd"])
-    pretrim = held_mv(time, trace, PRETRIM_CYCLES)
+    pretrim = held_mv(time, trace, figures.pop("pretrim_cycles"))
     trimmed = held_mv(time, trace, TRIMMED_CYCLES)
 
     # the same code at the corner

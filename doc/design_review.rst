@@ -97,6 +97,96 @@ the covering file.
        current matches its share of the core current.
      - ``benches/startup.sp`` (row startup, row startup_current)
 
+
+The first transistor-level lane was reviewed as built, and the changed
+comparator plan was read before new design work. The findings R1 to R10 and
+their covering files are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset after trim reaches 4.29 mV while an ideal comparator trims the
+       same sample to 0.14 mV. The error does not reverse with the swap.
+     - serious
+     - Swap switches of at most 40 ps into the preamplifier, a continuous
+       PMOS preamplifier on VCCA with a cascode, an NMOS StrongARM latch.
+     - ``benches/comp.sp`` (rows comp_offset, comp_decision, comp_kick),
+       ``cislane/trim_bench.py`` (rows offset_trimmed, offset_corner), record
+       in ``doc/notes/comparator-trim-error.md``
+   * - R2
+     - The comparator bench drives its inputs through 100 ohm, so a kick that
+       the floating held nodes keep drains in 40 ps.
+     - serious
+     - The bench holds the inputs with the lane's own sampler and clock
+       generator on 420 fF per side, fed from 50 ohm.
+     - ``benches/comp.sp``
+   * - R3
+     - With VCCA up and VDD at 0 V a swap gate at VCCA puts 1.89 V from gate
+       to source on an lv device.
+     - serious
+     - sg13_hv pull-downs hold the swap gates and the preamplifier enable low
+       until VDD is present.
+     - ``benches/startup.sp`` (row lv_voltage_startup, both ramp orders)
+   * - R4
+     - Clocked 200 ps after the sampling edge, the comparator sees only 35 to
+       53% of the sampling pedestal.
+     - serious
+     - The comparator is clocked once the preamplifier has settled within 1%,
+       and its decision is read one cycle later.
+     - ``benches/comp.sp``, ``cislane/trim_bench.py`` (row offset_trimmed)
+   * - R5
+     - 370 CPU minutes and 48 minutes on 8 cores against a 240 CPU minute
+       budget.
+     - serious
+     - Budget of 60 minutes on 8 cores with the extracted core. The trim decks
+       simulate no cycle that a row does not read.
+     - ``cislane/bench_times.py`` in ``.ci/run`` (row cpu_budget in
+       ``signoff/pending`` while the aim is missed)
+   * - R6
+     - With fixed bias voltages the buffer's own row would fail at slow_cold
+       because the sinks starve.
+     - moderate
+     - Bench buffer biases the core with cislane_bias and draws the DAC's
+       half-scale current.
+     - ``benches/buffer.sp`` (row buffer_sfdr of
+       ``signoff/cislane_buffer.toml``)
+   * - R7
+     - The step row reads code 31 16 to 22 ns after a jump of up to 31 codes,
+       and 0.13 mV of self-heating tail is left at the MSB read.
+     - moderate
+     - Search from blank fuses, the step read where no tail is left, waits
+       set from the DAC step bench.
+     - ``cislane/trim_bench.py`` (row trim_step), ``benches/dacstep.sp`` (row
+       dac_settling)
+   * - R8
+     - amplitude_mv printed an RMS value, the datasheet described the first
+       comparator as a StrongARM, and cpu_budget quoted an older run.
+     - moderate
+     - Peak amplitude printed as amplitude_peak_mv, each cell described as
+       built, the last run quoted.
+     - ``tests/test_spectrum.py`` (known answer that catches the square root
+       of 2), ``doc/datasheet.rst``
+   * - R9
+     - ``make test`` stopped on a fresh machine with no pytest.
+     - moderate
+     - ``make test`` installs ``requirements.txt`` itself.
+     - ``Makefile``, ``.ci/run`` (calls ``make test`` with no install step of
+       its own for Python packages)
+   * - R10
+     - The replica cancels half of the follower's collector current swing,
+       because about 290 fF beyond Cs hang on the output node.
+     - moderate
+     - Cr sized for the output node's whole capacitance.
+     - ``benches/replica.sp`` (swing with the replica joined and open, row
+       replica_hd3)
+
 2 Status
 --------
 

@@ -33,7 +33,7 @@ module cislane_trim (
     logic [2:0] bit_index;
     logic [5:0] result;
     logic [5:0] first_code;
-    logic [3:0] wait_count;
+    logic [4:0] wait_count;
 
     logic [5:0] trial;
     logic       keep;
@@ -42,17 +42,22 @@ module cislane_trim (
 
     assign trial = result | (6'd1 << bit_index);
 
+    // The comparator is clocked late in the hold phase, once its preamplifier
+    // has settled on the sample, so its decision arrives after the next clock
+    // edge and is read one cycle later.
+    localparam logic [4:0] DecisionLatency = 5'd1;
+
     // Extra cycles before a trial is read. The followers' self-heating leaves
     // a tail of several nanoseconds after each code step, in proportion to
     // the step, so the larger steps wait longer.
-    function automatic logic [3:0] settle_cycles(input logic [2:0] index);
+    function automatic logic [4:0] settle_cycles(input logic [2:0] index);
         case (index)
-            3'd5:    return 4'd8;
-            3'd4:    return 4'd6;
-            3'd3:    return 4'd5;
-            3'd2:    return 4'd3;
-            3'd1:    return 4'd1;
-            default: return 4'd0;
+            3'd5:    return 5'd8 + DecisionLatency;
+            3'd4:    return 5'd6 + DecisionLatency;
+            3'd3:    return 5'd5 + DecisionLatency;
+            3'd2:    return 5'd3 + DecisionLatency;
+            3'd1:    return 5'd1 + DecisionLatency;
+            default: return 5'd0 + DecisionLatency;
         endcase
     endfunction
 
@@ -78,7 +83,7 @@ module cislane_trim (
             bit_index   <= 3'd5;
             result      <= 6'd0;
             first_code  <= 6'd0;
-            wait_count  <= 4'd0;
+            wait_count  <= 5'd0;
             code        <= 6'd0;
             clamp       <= 1'b0;
             done        <= 1'b0;
@@ -97,8 +102,8 @@ module cislane_trim (
                 end
 
                 SEARCH: begin
-                    if (wait_count != 4'd0) begin
-                        wait_count <= wait_count - 4'd1;
+                    if (wait_count != 5'd0) begin
+                        wait_count <= wait_count - 5'd1;
                     end else begin
                         if (bit_index == 3'd0) begin
                             if (last_code == 6'd0 || last_code == 6'd63) clamp <= 1'b1;

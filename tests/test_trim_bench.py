@@ -67,6 +67,27 @@ def test_missing_second_pass_fails():
         trim_bench.pass_codes(test[:6], swap[:6], trial[:6], decision[:6])
 
 
+def test_first_trial_cycles_are_the_end_of_the_code_32_wait():
+    trial = np.array([0, 0, 32, 32, 32, 32, 32, 48, 48, 40, 32, 32, 32, 32, 32])
+    test = np.array([False, False] + [True] * 13)
+    swap = np.array([False] * 10 + [True] * 5)
+    assert list(trim_bench.first_trial_cycles(test, swap, trial, 3)) == [4, 5, 6]
+
+
+def test_first_trial_too_short_fails():
+    trial = np.array([0, 32, 32, 16])
+    test = np.array([False, True, True, True])
+    swap = np.zeros(4, dtype=bool)
+    with pytest.raises(MeasurementError, match="fewer than 4"):
+        trim_bench.first_trial_cycles(test, swap, trial)
+
+
+def test_search_without_code_32_fails():
+    trial = np.array([0, 16, 16, 16, 16])
+    with pytest.raises(MeasurementError, match="never tried"):
+        trim_bench.first_trial_cycles(np.ones(5, dtype=bool), np.zeros(5, dtype=bool), trial)
+
+
 def test_nominal_header_keeps_models_and_seed():
     text = trim_bench.nominal_header(HEADER)
     assert ".temp 27" in text and ".param vdd=1.2" in text and ".param vcca=1.8" in text
