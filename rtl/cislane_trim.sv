@@ -52,11 +52,11 @@ module cislane_trim (
     // the step, so the larger steps wait longer.
     function automatic logic [4:0] settle_cycles(input logic [2:0] index);
         case (index)
-            3'd5:    return 5'd8 + DecisionLatency;
-            3'd4:    return 5'd6 + DecisionLatency;
-            3'd3:    return 5'd5 + DecisionLatency;
-            3'd2:    return 5'd3 + DecisionLatency;
-            3'd1:    return 5'd1 + DecisionLatency;
+            3'd5:    return 5'd11 + DecisionLatency;
+            3'd4:    return 5'd9 + DecisionLatency;
+            3'd3:    return 5'd6 + DecisionLatency;
+            3'd2:    return 5'd2 + DecisionLatency;
+            3'd1:    return 5'd0 + DecisionLatency;
             default: return 5'd0 + DecisionLatency;
         endcase
     endfunction
