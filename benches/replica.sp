@@ -77,17 +77,19 @@ alterparam keep_r = 100
 
 * replica connected
 reset
-save v(outp) v(outn)
+save v(outp) v(outn) @q.xbuf.xqp1_0.qnpn13g2[ic] @q.xbuf.xqp1_1.qnpn13g2[ic] @q.xbuf.xqp1_2.qnpn13g2[ic] @q.xbuf.xqp1_3.qnpn13g2[ic] @q.xbuf.xqp1_4.qnpn13g2[ic] @q.xbuf.xqp1_5.qnpn13g2[ic] @q.xbuf.xqp1_6.qnpn13g2[ic] @q.xbuf.xqp1_7.qnpn13g2[ic] @q.xbuf.xqp1_8.qnpn13g2[ic] @q.xbuf.xqp1_9.qnpn13g2[ic]
 tran 5p 41.625n
 let follower = v(outp) - v(outn)
-wrdata replica_on.txt follower
+let collector = 1e3 * (@q.xbuf.xqp1_0.qnpn13g2[ic] + @q.xbuf.xqp1_1.qnpn13g2[ic] + @q.xbuf.xqp1_2.qnpn13g2[ic] + @q.xbuf.xqp1_3.qnpn13g2[ic] + @q.xbuf.xqp1_4.qnpn13g2[ic] + @q.xbuf.xqp1_5.qnpn13g2[ic] + @q.xbuf.xqp1_6.qnpn13g2[ic] + @q.xbuf.xqp1_7.qnpn13g2[ic] + @q.xbuf.xqp1_8.qnpn13g2[ic] + @q.xbuf.xqp1_9.qnpn13g2[ic])
+wrdata replica_on.txt follower collector
 
 * replica open
 alterparam replica_r = 1e12
 reset
-save v(outp) v(outn)
+save v(outp) v(outn) @q.xbuf.xqp1_0.qnpn13g2[ic] @q.xbuf.xqp1_1.qnpn13g2[ic] @q.xbuf.xqp1_2.qnpn13g2[ic] @q.xbuf.xqp1_3.qnpn13g2[ic] @q.xbuf.xqp1_4.qnpn13g2[ic] @q.xbuf.xqp1_5.qnpn13g2[ic] @q.xbuf.xqp1_6.qnpn13g2[ic] @q.xbuf.xqp1_7.qnpn13g2[ic] @q.xbuf.xqp1_8.qnpn13g2[ic] @q.xbuf.xqp1_9.qnpn13g2[ic]
 tran 5p 41.625n
 let follower = v(outp) - v(outn)
-wrdata replica_open.txt follower
+let collector = 1e3 * (@q.xbuf.xqp1_0.qnpn13g2[ic] + @q.xbuf.xqp1_1.qnpn13g2[ic] + @q.xbuf.xqp1_2.qnpn13g2[ic] + @q.xbuf.xqp1_3.qnpn13g2[ic] + @q.xbuf.xqp1_4.qnpn13g2[ic] + @q.xbuf.xqp1_5.qnpn13g2[ic] + @q.xbuf.xqp1_6.qnpn13g2[ic] + @q.xbuf.xqp1_7.qnpn13g2[ic] + @q.xbuf.xqp1_8.qnpn13g2[ic] + @q.xbuf.xqp1_9.qnpn13g2[ic])
+wrdata replica_open.txt follower collector
 .endc
 .end

@@ -1,5 +1,5 @@
 # ============================================================================
-# cislane/post_replica.py      HD3 of the follower, replica on and open
+# cislane/post_replica.py      Replica bench: follower HD3 and current swing
 # ============================================================================
 
 import os
@@ -17,28 +17,47 @@ SETTLING_CYCLES = 8
 
 
 def follower_record(path):
-    """The last 32 periods of the follower output, resampled on 1024 points."""
-    time, values = waveform.read_wrdata(path)
+    """Follower output and Q1 collector current (mA), the last 32 periods on 1024 points."""
+    time, values = waveform.read_wrdata(path, columns=2)
     start = SETTLING_CYCLES / FREQUENCY
     instants = start + np.arange(POINTS) * CYCLES / (FREQUENCY * POINTS)
-    return waveform.sample_at(time, values[:, 0], instants)
+    return waveform.sample_at(time, values, instants)
 
 
 def hd3_dbc(record):
     return spectrum.harmonic_dbc(record, CYCLES, 3, CYCLES)
 
 
+def swing_peak(record):
+    """Peak amplitude of the tone in a coherent record of CYCLES periods."""
+    power = spectrum.power_spectrum(record)
+    if not 0 < CYCLES < power.size:
+        raise spectrum.MeasurementError(f"record of {2 * (power.size - 1)} points is too short")
+    return float(np.sqrt(2.0 * power[CYCLES]))
+
+
 def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        connected = hd3_dbc(follower_record(run_folder / "replica_on.txt"))
-        open_plates = hd3_dbc(follower_record(run_folder / "replica_open.txt"))
+        connected = follower_record(run_folder / "replica_on.txt")
+        open_plates = follower_record(run_folder / "replica_open.txt")
+        hd3_on = hd3_dbc(connected[:, 0])
+        hd3_open = hd3_dbc(open_plates[:, 0])
+        swing_on = swing_peak(connected[:, 1])
+        swing_open = swing_peak(open_plates[:, 1])
     except spectrum.MeasurementError as error:
         print(f"replica post: {error}", file=sys.stderr)
         return 1
-    print(f"hd3_on_dbc = {connected:.3f}")
-    print(f"hd3_open_dbc = {open_plates:.3f}")
-    print(f"hd3_gain_db = {open_plates - connected:.3f}")
+    if swing_open <= 0:
+        print("replica post: no collector current swing with the replica open", file=sys.stderr)
+        return 1
+
+    print(f"hd3_on_dbc = {hd3_on:.3f}")
+    print(f"hd3_open_dbc = {hd3_open:.3f}")
+    print(f"hd3_gain_db = {hd3_open - hd3_on:.3f}")
+    print(f"collector_swing_on_ma = {swing_on:.4f}")
+    print(f"collector_swing_open_ma = {swing_open:.4f}")
+    print(f"collector_swing_ratio = {swing_on / swing_open:.4f}")
     return 0
 
 
