@@ -12,9 +12,9 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS       := $(basename $(notdir $(wildcard xschem/cislane_*.sch)))
 NETLISTS    := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl sim test signoff plots clean
+.PHONY: all netlist rtl layout sim test signoff plots clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -40,6 +40,27 @@ rtl: build/rtl/cislane_trim.vvp
 build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Layout of the buffer core
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/cislane_buffer.gds
+
+build/layout/pcells.gds: layout/pcells.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pcells.py -rd out=$@ > build/layout/pcells.log 2>&1
+
+# Magic runs from the project root and writes no .mag files.
+build/layout/cislane_buffer.gds: layout/cislane_buffer.tcl build/layout/pcells.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cislane_buffer.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+doc/figures/buffer_layout.png: build/layout/cislane_buffer.gds layout/figure.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/figure.py -rd gds=$< -rd out=$@ > build/layout/figure.log 2>&1
 
 # ----------------------------------------------------------------------------
 # Simulation and tests
