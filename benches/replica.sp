@@ -3,9 +3,9 @@
 * replica.sp      Buffer linearity, replica against no replica
 * ============================================================================
 
-* 1 Tohm from every node lets the operating point converge at slow_cold,
-* where the bias and the followers otherwise end in NaN.
-.option method=gear reltol=1e-6 rshunt=1e12
+* 10 Gohm from every node lets the operating point converge at this reltol
+* with the sampling capacitors drawn as four units each, and at slow_cold.
+.option method=gear reltol=1e-6 rshunt=1e10
 
 * ----------------------------------------------------------------------------
 * Supplies and input tone, 50 ohm per side
@@ -77,19 +77,19 @@ alterparam keep_r = 100
 
 * replica connected
 reset
-save v(outp) v(outn) @q.xbuf.xqp1_0.qnpn13g2[ic] @q.xbuf.xqp1_1.qnpn13g2[ic] @q.xbuf.xqp1_2.qnpn13g2[ic] @q.xbuf.xqp1_3.qnpn13g2[ic] @q.xbuf.xqp1_4.qnpn13g2[ic] @q.xbuf.xqp1_5.qnpn13g2[ic] @q.xbuf.xqp1_6.qnpn13g2[ic] @q.xbuf.xqp1_7.qnpn13g2[ic] @q.xbuf.xqp1_8.qnpn13g2[ic] @q.xbuf.xqp1_9.qnpn13g2[ic]
+save v(outp) v(outn) v(xbuf.colp)
 tran 5p 41.625n
 let follower = v(outp) - v(outn)
-let collector = 1e3 * (@q.xbuf.xqp1_0.qnpn13g2[ic] + @q.xbuf.xqp1_1.qnpn13g2[ic] + @q.xbuf.xqp1_2.qnpn13g2[ic] + @q.xbuf.xqp1_3.qnpn13g2[ic] + @q.xbuf.xqp1_4.qnpn13g2[ic] + @q.xbuf.xqp1_5.qnpn13g2[ic] + @q.xbuf.xqp1_6.qnpn13g2[ic] + @q.xbuf.xqp1_7.qnpn13g2[ic] + @q.xbuf.xqp1_8.qnpn13g2[ic] + @q.xbuf.xqp1_9.qnpn13g2[ic])
+let collector = v(xbuf.colp)
 wrdata replica_on.txt follower collector
 
 * replica open
 alterparam replica_r = 1e12
 reset
-save v(outp) v(outn) @q.xbuf.xqp1_0.qnpn13g2[ic] @q.xbuf.xqp1_1.qnpn13g2[ic] @q.xbuf.xqp1_2.qnpn13g2[ic] @q.xbuf.xqp1_3.qnpn13g2[ic] @q.xbuf.xqp1_4.qnpn13g2[ic] @q.xbuf.xqp1_5.qnpn13g2[ic] @q.xbuf.xqp1_6.qnpn13g2[ic] @q.xbuf.xqp1_7.qnpn13g2[ic] @q.xbuf.xqp1_8.qnpn13g2[ic] @q.xbuf.xqp1_9.qnpn13g2[ic]
+save v(outp) v(outn) v(xbuf.colp)
 tran 5p 41.625n
 let follower = v(outp) - v(outn)
-let collector = 1e3 * (@q.xbuf.xqp1_0.qnpn13g2[ic] + @q.xbuf.xqp1_1.qnpn13g2[ic] + @q.xbuf.xqp1_2.qnpn13g2[ic] + @q.xbuf.xqp1_3.qnpn13g2[ic] + @q.xbuf.xqp1_4.qnpn13g2[ic] + @q.xbuf.xqp1_5.qnpn13g2[ic] + @q.xbuf.xqp1_6.qnpn13g2[ic] + @q.xbuf.xqp1_7.qnpn13g2[ic] + @q.xbuf.xqp1_8.qnpn13g2[ic] + @q.xbuf.xqp1_9.qnpn13g2[ic])
+let collector = v(xbuf.colp)
 wrdata replica_open.txt follower collector
 .endc
 .end

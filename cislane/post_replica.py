@@ -15,9 +15,16 @@ CYCLES = 32
 POINTS = 1024
 SETTLING_CYCLES = 8
 
+# Rc (rppd 10u/1.3u) and Cpd (cap_cmim 25u x 25u) at tt. The extracted core
+# gives its parallel Q1 units no device names, so the collector current is
+# taken from the collector node through the admittance that it drives.
+RC_OHM = 40.78
+CPD_FARAD = 0.941e-12
+COLLECTOR_SIEMENS = abs(1.0 / RC_OHM + 2j * np.pi * FREQUENCY * CPD_FARAD)
+
 
 def follower_record(path):
-    """Follower output and Q1 collector current (mA), the last 32 periods on 1024 points."""
+    """Follower output and Q1 collector node voltage, the last 32 periods on 1024 points."""
     time, values = waveform.read_wrdata(path, columns=2)
     start = SETTLING_CYCLES / FREQUENCY
     instants = start + np.arange(POINTS) * CYCLES / (FREQUENCY * POINTS)
@@ -36,6 +43,11 @@ def swing_peak(record):
     return float(np.sqrt(2.0 * power[CYCLES]))
 
 
+def collector_swing_ma(collector_node):
+    """Peak collector current of the tone (mA) from the collector node voltage."""
+    return 1e3 * COLLECTOR_SIEMENS * swing_peak(collector_node)
+
+
 def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -43,8 +55,8 @@ def main():
         open_plates = follower_record(run_folder / "replica_open.txt")
         hd3_on = hd3_dbc(connected[:, 0])
         hd3_open = hd3_dbc(open_plates[:, 0])
-        swing_on = swing_peak(connected[:, 1])
-        swing_open = swing_peak(open_plates[:, 1])
+        swing_on = collector_swing_ma(connected[:, 1])
+        swing_open = collector_swing_ma(open_plates[:, 1])
     except spectrum.MeasurementError as error:
         print(f"replica post: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,8 @@ def write_follower(path, cubic, current_ma=0.5, stop=41.625e-9):
     time = np.linspace(0.0, stop, 20001)
     phase = 2 * np.pi * post_replica.FREQUENCY * time
     drive = 0.4 * np.sin(phase)
-    collector = 3.45 + current_ma * np.cos(phase) + 0.1 * current_ma * np.cos(2 * phase)
+    volts = 1e-3 * current_ma / post_replica.COLLECTOR_SIEMENS
+    collector = 1.66 + volts * np.cos(phase) + 0.1 * volts * np.cos(2 * phase)
     np.savetxt(path, np.column_stack([time, drive - cubic * drive ** 3, time, collector]))
 
 
@@ -36,7 +37,12 @@ def test_cubic_gives_its_known_hd3(tmp_path):
 def test_swing_is_the_peak_of_the_tone(tmp_path):
     write_follower(tmp_path / "follower.txt", 0.0, current_ma=0.8)
     record = post_replica.follower_record(tmp_path / "follower.txt")
-    assert post_replica.swing_peak(record[:, 1]) == pytest.approx(0.8, rel=1e-3)
+    assert post_replica.collector_swing_ma(record[:, 1]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_collector_admittance_of_rc_and_cpd():
+    # 1/40.78 ohm and 5.68 mS of 0.941 pF at 960.9375 MHz, in quadrature
+    assert post_replica.COLLECTOR_SIEMENS == pytest.approx(25.17e-3, rel=2e-3)
 
 
 def test_gain_and_ratio_in_both_orders(tmp_path, monkeypatch, capsys):

@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1520 530 0 0 {name=l74 sig_type=std_logic lab=emitp}
 C {sg13g2_pr/cap_cmim.sym} 1640 500 0 0 {name=Cpr_7 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 470 0 0 {name=l75 sig_type=std_logic lab=repp}
 C {devices/lab_pin.sym} 1640 530 0 0 {name=l76 sig_type=std_logic lab=emitp}
-T {Cr: 8 units of 100 fF, the whole capacitance on outp at tt, so the replica cancels the follower's current swing} 800 570 0 0 0.2 0.2 {}
+T {Cr: 8 units of 100 fF, the whole capacitance of outp at tt (replica bench null)} 800 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=Mp1_0 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l77 sig_type=std_logic lab=emitp}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l78 sig_type=std_logic lab=vbn}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1040 880 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 850 0 0 {name=Cps_3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 820 0 0 {name=l155 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {Cs: 4 unit(s) of 100 fF, kT/C of 144 uVrms differential} 800 920 0 0 0.2 0.2 {}
+T {Cs: 4 units of 100 fF, kT/C of 144 uVrms differential} 800 920 0 0 0.2 0.2 {}
 T {Side n} 0 840 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rnc w=10u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l157 sig_type=std_logic lab=vcca}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1520 1530 0 0 {name=l230 sig_type=std_logic lab=emitn}
 C {sg13g2_pr/cap_cmim.sym} 1640 1500 0 0 {name=Cnr_7 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1470 0 0 {name=l231 sig_type=std_logic lab=repn}
 C {devices/lab_pin.sym} 1640 1530 0 0 {name=l232 sig_type=std_logic lab=emitn}
-T {Cr: 8 units of 100 fF, the whole capacitance on outn at tt, so the replica cancels the follower's current swing} 800 1570 0 0 0.2 0.2 {}
+T {Cr: 8 units of 100 fF, the whole capacitance of outn at tt (replica bench null)} 800 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=Mn1_0 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 0 {name=l233 sig_type=std_logic lab=emitn}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l234 sig_type=std_logic lab=vbn}
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 1040 1880 0 0 {name=l310 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 1850 0 0 {name=Cns_3 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1820 0 0 {name=l311 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 1160 1880 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {Cs: 4 unit(s) of 100 fF, kT/C of 144 uVrms differential} 800 1920 0 0 0.2 0.2 {}
+T {Cs: 4 units of 100 fF, kT/C of 144 uVrms differential} 800 1920 0 0 0.2 0.2 {}
 T {Dummies} 0 1940 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 200 2050 0 0 {name=Qd1_0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 2020 0 0 {name=l313 sig_type=std_logic lab=vss}

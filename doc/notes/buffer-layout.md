@@ -1,0 +1,22 @@
+# Buffer core layout: what failed on the way
+
+The core is drawn by `layout/cislane_buffer.tcl` in Magic from the kit's npn13G2 cell and KLayout PCells that `layout/pcells.py` writes, and `make layout` builds it into `build/layout/`.
+The first cuts failed in the ways below before DRC was clean and LVS matched.
+
+The Q1 and Q2 units were first placed at a 7.0 um pitch, which leaves 0.30 um between the pSD of neighbouring npn13G2 cells against 0.31 um (pSD.b).
+The pitch is now 7.1 um.
+
+The top sink row lay more than 20 um from any substrate tie (LU.b).
+Every sink row now has a pSD tie under its vss bus, strapped to that bus.
+
+The capacitor array's TopMetal2 lines were 1.9 um wide, enough to enclose TopVia2, but TopMetal2 needs 2.0 um (TM2.a).
+
+A TopMetal1 line left across the sampling row of the array joined every Cs top plate, and LVS reported holdp and holdn shorted.
+The hold lines now run on TopMetal2 only, one for each side, with a TopVia2 on each unit of that side.
+
+With Cs drawn as four units, the replica bench's first operating point at tt failed (gmin and source stepping, then "timestep too small"), while one 400 fF unit and the lane bench converged.
+The bench runs at reltol 1e-6 with the switch off at the start, so the hold nodes hang on the shunt resistance alone.
+Its shunt is now 10 Gohm from every node instead of 1 Tohm, which converges and leaves the hold nodes a time constant of milliseconds.
+
+The extraction gives the parallel Q1 units new device names, so the replica bench's probes of their collector currents fail on the extracted core.
+The bench now records the collector node instead, and `cislane/post_replica.py` turns its 961 MHz swing into current through the admittance of Rc and Cpd at tt (25.17 mS).
