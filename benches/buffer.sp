@@ -7,7 +7,7 @@
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * ----------------------------------------------------------------------------
-* Supply and input: 0.8 Vppd at 1.4 V from 50 ohm per side
+* Supplies and input: 0.8 Vppd at 1.4 V from 50 ohm per side
 * ----------------------------------------------------------------------------
 
 vvcca vcca 0 {vcca}
@@ -18,22 +18,32 @@ rsrcp sigp inp 50
 rsrcn sign inn 50
 
 * ----------------------------------------------------------------------------
-* Core with the replica plates on the inputs, biased by the lane's own bias
+* Core with the replica plates on the inputs
 * ----------------------------------------------------------------------------
 
 xbuf  inp inn inp inn outp outn holdp holdn vbn vb2 vcca 0 cislane_buffer
+
+* The lane's own bias and trim DAC at half scale (code 32) are fixtures here,
+* so that the sink bias and the DAC current drawn from each output follow the
+* corner. They are read from their netlists, not judged by this bench.
+.include $ROOT/build/xschem/cislane_bias.spice
+.include $ROOT/build/xschem/cislane_trimdac.spice
 xbias vbn vb2 idac vcca 0 cislane_bias
-* the DAC reference input, as a resistor
-ridac idac 0 2k
+vvdd  vdd   0 {vdd}
+vt5   trim5 0 {vdd}
+vt4   trim4 0 0
+vt3   trim3 0 0
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+xdac  trim0 trim1 trim2 trim3 trim4 trim5 outp outn idac vdd 0 cislane_trimdac
 
 * ----------------------------------------------------------------------------
-* Switch, DAC and ADC load stand-ins
+* Switch and ADC load stand-ins
 * ----------------------------------------------------------------------------
 
 rswp  outp holdp 50
 rswn  outn holdn 50
-idacp outp 0 0.45m
-idacn outn 0 0.45m
 cadcp holdp 0 20f
 cadcn holdn 0 20f
 

@@ -102,17 +102,17 @@ proc stub {x y_pin y_bus} {
 # Sinks M1 and M3: three interdigitated rows of 40u/0.5u units
 # ============================================================================
 
-# A = M1p (emitp), B = M1n (emitn), C = M3p (outp), D = M3n (outn)
+# A = M1p (emitp), B = M1n (emitn), C = M3p (outp), D = M3n (outn). M3 sits
+# at the row ends next to its trunk, so that its drain bus stays short.
 set sink_rows {
-    {A B A B A C D B A B A B}
-    {B A B A B D C A B A B A}
-    {A B A B A C D B A B A B}
+    {C A B A B A B A B A B D}
+    {C B A B A B A B A B A D}
+    {C A B A B A B A B A B D}
 }
 array set sink_net {A emitp B emitn C outp D outn}
 set sink_pitch 10.1
 set sink_left  -60.1
 set sink_row_pitch 13.3
-set drain_order {emitp emitn outp outn}
 
 set row 0
 set count(A) 0; set count(B) 0; set count(C) 0; set count(D) 0
@@ -127,14 +127,16 @@ foreach pattern $sink_rows {
     rect metal1 [expr {$trunk_x(vbn) - 1.0}] [expr {$y0 - 1.2}] [expr {$trunk_x(vbn) + 1.0}] $gate_y2
     vias 1 4 [expr {$trunk_x(vbn) - 0.9}] [expr {$y0 - 1.1}] [expr {$trunk_x(vbn) + 0.9}] [expr {$y0 - 0.4}]
 
-    # source bus below the row, drain buses above it
+    # source bus below the row, drain buses above it; outp and outn share a track
     bus vss $vss_y
-    set k 0
-    foreach net $drain_order {
-        set drain_y($net) [expr {$y0 + 5.1 + 1.6 * $k}]
-        bus $net $drain_y($net)
-        incr k
-    }
+    set drain_y(emitp) [expr {$y0 + 5.1}]
+    set drain_y(outp)  [expr {$y0 + 7.1}]
+    set drain_y(outn)  [expr {$y0 + 7.1}]
+    set drain_y(emitn) [expr {$y0 + 9.1}]
+    bus emitp $drain_y(emitp)
+    bus outp  $drain_y(outp) $bus_left [expr {$sink_left + 3.0}]
+    bus outn  $drain_y(outn) [expr {-$sink_left - 3.0}] $bus_right
+    bus emitn $drain_y(emitn)
 
     set unit 0
     foreach kind $pattern {
@@ -161,8 +163,14 @@ foreach pattern $sink_rows {
                 vias 1 2 [expr {$xs - 0.05}] [expr {$y0 + 2.65}] [expr {$xs + 0.21}] [expr {$y0 + 3.55}]
             }
         }
-        stub [expr {$left + 2.3}] [expr {$y0 + 3.5}] $drain_y($sink_net($kind))
-        stub [expr {$left + 6.8}] [expr {$y0 + 0.5}] $vss_y
+        # side n units mirror the stub places of side p
+        if {$kind eq "B" || $kind eq "D"} {
+            set drain_x [expr {$left + 6.8}]; set source_x [expr {$left + 2.3}]
+        } else {
+            set drain_x [expr {$left + 2.3}]; set source_x [expr {$left + 6.8}]
+        }
+        stub $drain_x [expr {$y0 + 3.5}] $drain_y($sink_net($kind))
+        stub $source_x [expr {$y0 + 0.5}] $vss_y
         incr unit
     }
     incr row
@@ -173,37 +181,37 @@ set sink_top [expr {($row - 1) * $sink_row_pitch}]
 # Cascodes Q2: one row of eight npn13G2 units
 # ============================================================================
 
-set q2_y [expr {$sink_top + 18.6}]
-set q2_buses [list vb2 [expr {$sink_top + 11.9}] emitp [expr {$sink_top + 13.5}] \
-                  emitn [expr {$sink_top + 15.1}]]
-foreach {net y} $q2_buses {
-    if {$net eq "vb2"} {
-        bus $net $y -30.0 30.0
-    } else {
-        bus $net $y
-    }
-    set q2_bus($net) $y
+set q2_y [expr {$sink_top + 16.6}]
+set q2_bus(vb2)   [expr {$sink_top + 11.1}]
+set q2_bus(emitp) [expr {$sink_top + 13.1}]
+set q2_bus(emitn) $q2_bus(emitp)
+set q2_up(outp)   [expr {$q2_y + 3.5}]
+set q2_up(outn)   $q2_up(outp)
+bus vb2   $q2_bus(vb2) -30.0 30.0
+bus emitp $q2_bus(emitp) $bus_left -3.0
+bus emitn $q2_bus(emitn) 3.0 $bus_right
+bus outp  $q2_up(outp) $bus_left -0.5
+bus outn  $q2_up(outn) 0.5 $bus_right
+
+# base and collector pins: side p reaches left and right, side n mirrors it
+proc bipolar_pins {cx y side base emitter collector} {
+    set reach [expr {$side eq "n" ? -1.0 : 1.0}]
+    rect metal1 [expr {$cx - $reach * 2.8}] [expr {$y - 1.26}] [expr {$cx - $reach * 0.9}] [expr {$y - 1.02}]
+    vias 1 2 [expr {$cx - $reach * 2.8}] [expr {$y - 1.44}] [expr {$cx - $reach * 2.2}] [expr {$y - 0.84}]
+    stub [expr {$cx - $reach * 2.5}] [expr {$y - 1.1}] $base
+    stub $cx [expr {$y - 0.5}] $emitter
+    rect metal1 [expr {$cx + $reach * 0.9}] [expr {$y + 1.01}] [expr {$cx + $reach * 2.8}] [expr {$y + 1.25}]
+    vias 1 2 [expr {$cx + $reach * 2.2}] [expr {$y + 0.83}] [expr {$cx + $reach * 2.8}] [expr {$y + 1.43}]
+    stub [expr {$cx + $reach * 2.5}] [expr {$y + 1.1}] $collector
 }
-set q2_up(outp) [expr {$q2_y + 3.5}]
-set q2_up(outn) [expr {$q2_y + 5.1}]
-bus outp $q2_up(outp)
-bus outn $q2_up(outn)
 
 set index(p) 0; set index(n) 0
 set unit 0
-foreach side {p n n p n p p n} {
+foreach side {p p p p n n n n} {
     set cx [expr {-24.85 + 7.1 * $unit}]
     place npn13G2 Q${side}2_$index($side) $cx $q2_y
     incr index($side)
-
-    # base left, emitter down, collector right
-    rect metal1 [expr {$cx - 2.8}] [expr {$q2_y - 1.26}] [expr {$cx - 0.9}] [expr {$q2_y - 1.02}]
-    vias 1 2 [expr {$cx - 2.8}] [expr {$q2_y - 1.44}] [expr {$cx - 2.2}] [expr {$q2_y - 0.84}]
-    stub [expr {$cx - 2.5}] [expr {$q2_y - 1.1}] $q2_bus(vb2)
-    stub $cx [expr {$q2_y - 0.5}] $q2_bus(emit$side)
-    rect metal1 [expr {$cx + 0.9}] [expr {$q2_y + 1.01}] [expr {$cx + 2.8}] [expr {$q2_y + 1.25}]
-    vias 1 2 [expr {$cx + 2.2}] [expr {$q2_y + 0.83}] [expr {$cx + 2.8}] [expr {$q2_y + 1.43}]
-    stub [expr {$cx + 2.5}] [expr {$q2_y + 1.1}] $q2_up(out$side)
+    bipolar_pins $cx $q2_y $side $q2_bus(vb2) $q2_bus(emit$side) $q2_up(out$side)
     incr unit
 }
 
@@ -211,16 +219,18 @@ foreach side {p n n p n p p n} {
 # Followers Q1: one ABBA row of 20 units, a dummy at each end
 # ============================================================================
 
-set q1_y [expr {$q2_y + 16.6}]
-set q1_down(vss)  [expr {$q2_y + 7.1}]
-set q1_down(inp)  [expr {$q2_y + 8.7}]
-set q1_down(inn)  [expr {$q2_y + 10.3}]
-set q1_down(outp) [expr {$q2_y + 11.9}]
-set q1_down(outn) [expr {$q2_y + 13.5}]
+# each input bus lies beside its own output bus, which follows it, and the two
+# sides are kept 2 um apart
+set q1_y [expr {$q2_y + 17.6}]
+set q1_down(vss)  [expr {$q2_y + 5.6}]
+set q1_down(inp)  [expr {$q2_y + 7.6}]
+set q1_down(outp) [expr {$q2_y + 9.6}]
+set q1_down(outn) [expr {$q2_y + 12.6}]
+set q1_down(inn)  [expr {$q2_y + 14.6}]
 set q1_up(colp)   [expr {$q1_y + 3.3}]
-set q1_up(coln)   [expr {$q1_y + 4.9}]
-set q1_up(vss)    [expr {$q1_y + 6.5}]
-set q1_up(vcca)   [expr {$q1_y + 8.1}]
+set q1_up(coln)   [expr {$q1_y + 5.3}]
+set q1_up(vss)    [expr {$q1_y + 7.3}]
+set q1_up(vcca)   [expr {$q1_y + 9.3}]
 
 bus vss  $q1_down(vss) -78.0 78.0
 bus inp  $q1_down(inp) -78.0 78.0
@@ -241,19 +251,12 @@ foreach side $pattern {
     if {$side eq "d"} {
         place npn13G2 Qd1_$index(d) $cx $q1_y
         incr index(d)
-        set base vss; set emitter vss; set collector vss
+        bipolar_pins $cx $q1_y p $q1_down(vss) $q1_down(vss) $q1_up(vss)
     } else {
         place npn13G2 Q${side}1_$index($side) $cx $q1_y
         incr index($side)
-        set base in$side; set emitter out$side; set collector col$side
+        bipolar_pins $cx $q1_y $side $q1_down(in$side) $q1_down(out$side) $q1_up(col$side)
     }
-    rect metal1 [expr {$cx - 2.8}] [expr {$q1_y - 1.26}] [expr {$cx - 0.9}] [expr {$q1_y - 1.02}]
-    vias 1 2 [expr {$cx - 2.8}] [expr {$q1_y - 1.44}] [expr {$cx - 2.2}] [expr {$q1_y - 0.84}]
-    stub [expr {$cx - 2.5}] [expr {$q1_y - 1.1}] $q1_down($base)
-    stub $cx [expr {$q1_y - 0.5}] $q1_down($emitter)
-    rect metal1 [expr {$cx + 0.9}] [expr {$q1_y + 1.01}] [expr {$cx + 2.8}] [expr {$q1_y + 1.25}]
-    vias 1 2 [expr {$cx + 2.2}] [expr {$q1_y + 0.83}] [expr {$cx + 2.8}] [expr {$q1_y + 1.43}]
-    stub [expr {$cx + 2.5}] [expr {$q1_y + 1.1}] $q1_up($collector)
     incr unit
 }
 
@@ -261,7 +264,7 @@ foreach side $pattern {
 # Trunks
 # ============================================================================
 
-set cap_y0 [expr {$q1_y + 16.0}]
+set cap_y0 [expr {$q1_y + 17.0}]
 set jog_y  [expr {$cap_y0 - 5.0}]
 proc trunk {net y1 y2} {
     global trunk_x trunk_half
@@ -429,15 +432,27 @@ vias 4 5 [expr {$trunk_x(vssr) - $trunk_half}] $strap_y1 [expr {$trunk_x(vssr) +
 # Substrate taps
 # ============================================================================
 
-foreach {y x1 x2} [list -1.8 -60.0 60.0 [expr {$sink_row_pitch - 1.8}] -60.0 60.0 \
-        [expr {2 * $sink_row_pitch - 1.8}] -60.0 60.0 $q1_down(vss) -76.0 76.0] {
+# the vias onto each tap sit at the unit centres, clear of the Metal2 stubs
+proc tap {y x1 x2 via_xs} {
     rect psd $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
     rect psc [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
     rect metal1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
-    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 4.0}]} {
-        vias 1 3 $x [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}]
+    foreach x $via_xs {
+        vias 1 3 [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
     }
 }
+set centres {}
+for {set unit 0} {$unit < 12} {incr unit} {
+    lappend centres [expr {$sink_left + $unit * $sink_pitch + 4.55}]
+}
+for {set row 0} {$row < [llength $sink_rows]} {incr row} {
+    tap [expr {$row * $sink_row_pitch - 1.8}] -60.0 60.0 $centres
+}
+set centres {}
+for {set x -71.0} {$x < 72.0} {set x [expr {$x + 4.0}]} {
+    lappend centres $x
+}
+tap $q1_down(vss) -76.0 76.0 $centres
 
 # ============================================================================
 # Ports
