@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt cislane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vcca vdd vss
-+ wire_buffer=1 wire_sampler=1
++ wire_buffer=0 wire_sampler=1
 
 * ----------------------------------------------------------------------------
 * Blocks

@@ -20,3 +20,10 @@ Its shunt is now 10 Gohm from every node instead of 1 Tohm, which converges and 
 
 The extraction gives the parallel Q1 units new device names, so the replica bench's probes of their collector currents fail on the extracted core.
 The bench now records the collector node instead, and `cislane/post_replica.py` turns its 961 MHz swing into current through the admittance of Rc and Cpd at tt (25.17 mS).
+
+The first buffer bench drew the DAC's half-scale current with ideal sinks and listed cislane_bias in `signoff/cislane_buffer.toml` without a layout.
+`signoff run` then measured nothing: a row whose bench holds a cell with no layout is held to the schematic only, and a deck that never uses {vdd} is refused at corners that set it.
+The bench now reads cislane_bias and cislane_trimdac (code 32, on VDD) from their netlists as fixtures, so the sink bias and the DAC current follow the corner and the core is the only cell that the row judges.
+
+The first wiring gave the follower outputs 155 fF of wire capacitance each, 53 fF of it between outp and outn, because every channel carried full-width output buses 0.6 um apart.
+M3 now sits at the ends of the sink rows next to its trunk, the outputs of the two sides share one track split at the centre, and the buses are 1 um apart, which leaves 71 fF on outp and 5 fF between the outputs (`signoff extract`, build/extracted/cislane_buffer.spice).
