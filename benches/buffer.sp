@@ -53,7 +53,7 @@ rmark mark 0 1k
 
 .control
 save v(holdp) v(holdn)
-tran 5p 147n
+tran 20p 147n
 let held = v(holdp) - v(holdn)
 wrdata held.txt held
 .endc
