@@ -50,6 +50,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # Cells
 # ============================================================================
 
+# the kit's KLayout deck judges the result, so Magic's own DRC stays off
+drc off
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 gds read $build/pcells.gds
@@ -476,7 +478,5 @@ pin vss   metal4 [expr {$trunk_x(vss) - 1.0}] 20.0 [expr {$trunk_x(vss) + 1.0}] 
 # ============================================================================
 
 select top cell
-drc catchup
-puts "magic drc: [drc list count total]"
 gds write $build/cislane_buffer.gds
 quit -noprompt
