@@ -51,3 +51,19 @@ The first lane's figures come from the sign-off run of commit 415ea7f.
 The track bench gave a bandwidth of 3.14 GHz at tt with the switch on, against the 1.6 GHz limit, where the first lane ranged from 3.47 GHz (slow_hot) to 5.55 GHz.
 The input pole (50 ohm with Cr and the Q1 base) now sets the bandwidth, so slow_hot must be checked on the extracted core.
 A manual lane run with Cr at 700 fF gave 68.75 dB and 70.99 dBc, and one with Cr as two 400 fF units gave 68.29 dB and 70.28 dBc.
+
+## 4 Extracted core at tt
+
+The following table gives the benches at tt with the extracted core (`signoff sim signoff/cislane.toml BENCH --corner tt`, out folders build/signoff/layout.replica_extracted, layout.lane, layout.track and layout.track_slow_hot).
+
+| Figure | Extracted core |
+|---|---|
+| Collector swing joined, collector node | 0.124 mA |
+| Collector swing open, collector node | 0.934 mA |
+| Swing ratio | 0.132 |
+| Follower HD3 joined and open | -78.28 and -73.78 dBc (gain 4.50 dB) |
+| Lane SINAD and SFDR | 68.31 dB and 70.21 dBc |
+| Lane power | 13.53 mW |
+| Bandwidth at tt and at slow_hot | 2.94 GHz and 2.41 GHz |
+
+The layout adds about 70 fF of wiring to each output, so eight units now cover about 87% of the output node, and nine would be needed to null the swing on the extracted core.
