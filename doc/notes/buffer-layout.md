@@ -27,3 +27,7 @@ The bench now reads cislane_bias and cislane_trimdac (code 32, on VDD) from thei
 
 The first wiring gave the follower outputs 155 fF of wire capacitance each, 53 fF of it between outp and outn, because every channel carried full-width output buses 0.6 um apart.
 M3 now sits at the ends of the sink rows next to its trunk, the outputs of the two sides share one track split at the centre, and the buses are 1 um apart, which leaves 71 fF on outp and 5 fF between the outputs (`signoff extract`, build/extracted/cislane_buffer.spice).
+
+The extracted core simulates slowly, because `signoff extract` writes each 4 um finger of M1 and M3 as its own sg13_lv_nmos (360 devices where the schematic has 36).
+The lane bench at tt took 8 min 50 s on the extracted core against 4 min 0 s on the schematic, both run with one other simulation beside them.
+The same extracted netlist with the parallel fingers merged by hand into four devices (build/merge, not used by any check) ran in 2 min 11 s and gave 69.17 dB and 71.52 dBc where the per-finger netlist gave 68.31 dB and 70.21 dBc.
