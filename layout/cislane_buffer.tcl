@@ -104,12 +104,13 @@ proc stub {x y_pin y_bus} {
 # Sinks M1 and M3: three interdigitated rows of 40u/0.5u units
 # ============================================================================
 
-# A = M1p (emitp), B = M1n (emitn), C = M3p (outp), D = M3n (outn). M3 sits
-# at the row ends next to its trunk, so that its drain bus stays short.
+# A = M1p (emitp), B = M1n (emitn), C = M3p (outp), D = M3n (outn). The M3
+# pair sits in the middle column of every row, under its own Metal4 riser to
+# the Q2 collectors, so that no output bus runs along the sink rows.
 set sink_rows {
-    {C A B A B A B A B A B D}
-    {C B A B A B A B A B A D}
-    {C A B A B A B A B A B D}
+    {A B A B A C D B A B A B}
+    {B A B A B C D A B A B A}
+    {A B A B A C D B A B A B}
 }
 array set sink_net {A emitp B emitn C outp D outn}
 set sink_pitch 10.1
@@ -129,15 +130,11 @@ foreach pattern $sink_rows {
     rect metal1 [expr {$trunk_x(vbn) - 1.0}] [expr {$y0 - 1.2}] [expr {$trunk_x(vbn) + 1.0}] $gate_y2
     vias 1 4 [expr {$trunk_x(vbn) - 0.9}] [expr {$y0 - 1.1}] [expr {$trunk_x(vbn) + 0.9}] [expr {$y0 - 0.4}]
 
-    # source bus below the row, drain buses above it; outp and outn share a track
+    # source bus below the row, drain buses above it
     bus vss $vss_y
     set drain_y(emitp) [expr {$y0 + 5.1}]
-    set drain_y(outp)  [expr {$y0 + 7.1}]
-    set drain_y(outn)  [expr {$y0 + 7.1}]
-    set drain_y(emitn) [expr {$y0 + 9.1}]
+    set drain_y(emitn) [expr {$y0 + 8.1}]
     bus emitp $drain_y(emitp)
-    bus outp  $drain_y(outp) $bus_left [expr {$sink_left + 3.0}]
-    bus outn  $drain_y(outn) [expr {-$sink_left - 3.0}] $bus_right
     bus emitn $drain_y(emitn)
 
     set unit 0
@@ -171,7 +168,12 @@ foreach pattern $sink_rows {
         } else {
             set drain_x [expr {$left + 2.3}]; set source_x [expr {$left + 6.8}]
         }
-        stub $drain_x [expr {$y0 + 3.5}] $drain_y($sink_net($kind))
+        if {$kind eq "C" || $kind eq "D"} {
+            vias 2 4 [expr {$drain_x - 0.5}] [expr {$y0 + 2.6}] [expr {$drain_x + 0.5}] [expr {$y0 + 3.6}]
+            set riser_x($sink_net($kind)) $drain_x
+        } else {
+            stub $drain_x [expr {$y0 + 3.5}] $drain_y($sink_net($kind))
+        }
         stub $source_x [expr {$y0 + 0.5}] $vss_y
         incr unit
     }
@@ -194,6 +196,11 @@ bus emitp $q2_bus(emitp) $bus_left -3.0
 bus emitn $q2_bus(emitn) 3.0 $bus_right
 bus outp  $q2_up(outp) $bus_left -0.5
 bus outn  $q2_up(outn) 0.5 $bus_right
+foreach net {outp outn} {
+    set x $riser_x($net)
+    rect metal4 [expr {$x - 0.5}] 2.6 [expr {$x + 0.5}] [expr {$q2_up($net) + $bus_half}]
+    vias 3 4 [expr {$x - 0.5}] [expr {$q2_up($net) - $bus_half}] [expr {$x + 0.5}] [expr {$q2_up($net) + $bus_half}]
+}
 
 # base and collector pins: side p reaches left and right, side n mirrors it
 proc bipolar_pins {cx y side base emitter collector} {
@@ -276,8 +283,8 @@ proc trunk {net y1 y2} {
 trunk vbn   -1.2 [expr {$sink_top - 0.26}]
 trunk emitp  4.6 [expr {$jog_y + 0.75}]
 trunk emitn  4.6 [expr {$jog_y + 0.75}]
-trunk outp   4.6 [expr {$q1_down(outp) + 0.5}]
-trunk outn   4.6 [expr {$q1_down(outn) + 0.5}]
+trunk outp   [expr {$q2_up(outp) - 0.5}] [expr {$q1_down(outp) + 0.5}]
+trunk outn   [expr {$q2_up(outn) - 0.5}] [expr {$q1_down(outn) + 0.5}]
 
 # ============================================================================
 # Sampling and replica capacitors: one common-centroid array, dummy ring
@@ -464,8 +471,8 @@ pin inp   metal3 -40.0 [expr {$q1_down(inp) - 0.5}] -39.0 [expr {$q1_down(inp) +
 pin inn   metal3  39.0 [expr {$q1_down(inn) - 0.5}]  40.0 [expr {$q1_down(inn) + 0.5}]
 pin repp  metal7 [expr {$cap_x0 - 3.0}] [expr {$cs_y}] [expr {$cap_x0 - 1.0}] [expr {$cs_y + 1.0}]
 pin repn  metal7 [expr {$cap_right + 1.0}] [expr {$cs_y}] [expr {$cap_right + 3.0}] [expr {$cs_y + 1.0}]
-pin outp  metal4 [expr {$trunk_x(outp) - 1.0}] 20.0 [expr {$trunk_x(outp) + 1.0}] 21.0
-pin outn  metal4 [expr {$trunk_x(outn) - 1.0}] 20.0 [expr {$trunk_x(outn) + 1.0}] 21.0
+pin outp  metal4 [expr {$trunk_x(outp) - 1.0}] [expr {$q2_up(outp) + 2.0}] [expr {$trunk_x(outp) + 1.0}] [expr {$q2_up(outp) + 3.0}]
+pin outn  metal4 [expr {$trunk_x(outn) - 1.0}] [expr {$q2_up(outn) + 2.0}] [expr {$trunk_x(outn) + 1.0}] [expr {$q2_up(outn) + 3.0}]
 pin holdp metal7 [expr {$inner_left + 1.0}] [expr {$cs_y + [lindex $line1 0]}] [expr {$inner_left + 2.0}] [expr {$cs_y + [lindex $line1 1]}]
 pin holdn metal7 [expr {$inner_right - 2.0}] [expr {$cs_y + [lindex $line2 0]}] [expr {$inner_right - 1.0}] [expr {$cs_y + [lindex $line2 1]}]
 pin vbn   metal4 [expr {$trunk_x(vbn) - 1.0}] 10.0 [expr {$trunk_x(vbn) + 1.0}] 11.0
