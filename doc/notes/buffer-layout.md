@@ -26,7 +26,9 @@ The first buffer bench drew the DAC's half-scale current with ideal sinks and li
 The bench now reads cislane_bias and cislane_trimdac (code 32, on VDD) from their netlists as fixtures, so the sink bias and the DAC current follow the corner and the core is the only cell that the row judges.
 
 The first wiring gave the follower outputs 155 fF of wire capacitance each, 53 fF of it between outp and outn, because every channel carried full-width output buses 0.6 um apart.
-M3 now sits at the ends of the sink rows next to its trunk, the outputs of the two sides share one track split at the centre, and the buses are 1 um apart, which leaves 71 fF on outp and 5 fF between the outputs (`signoff extract`, build/extracted/cislane_buffer.spice).
+The M3 pair now sits in the middle column of every sink row under a Metal4 riser to the Q2 collectors, so no output bus runs along the sink rows, the Q2 outputs of the two sides share one track split at the centre, and the buses are 1 um apart.
+That leaves 61 fF on outp and 5 fF between the outputs (`signoff extract`, build/extracted/cislane_buffer.spice).
+An intermediate cut with M3 at the row ends gave 71 fF, but it left M3p and M3n at opposite ends of each row.
 
 The extracted core simulates slowly, because `signoff extract` writes each 4 um finger of M1 and M3 as its own sg13_lv_nmos (360 devices where the schematic has 36).
 The lane bench at tt took 8 min 50 s on the extracted core against 4 min 0 s on the schematic, both run with one other simulation beside them.
