@@ -30,6 +30,7 @@ The following table gives the replica bench at tt on the schematic with Cs as fo
 | Follower HD3 | -77.54 dBc | -77.59 dBc | -0.05 dB |
 
 The bench now prints the second line, because the extracted core gives the parallel Q1 units no device names.
+The replica bench itself printed the same figures on the schematic (build/signoff/layout.replica_schematic).
 Its figure counts the whole collector terminal current, including the displacement current of Cbc and Ccs, which the device probes leave out, so the two methods differ by about 0.01 mA.
 
 The replica now cancels the follower's current swing, but the follower's HD3 no longer improves when it is joined, and the stretch row replica_hd3 (at least 10 dB) is missed.
