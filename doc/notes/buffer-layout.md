@@ -31,5 +31,5 @@ That leaves 61 fF on outp and 5 fF between the outputs (`signoff extract`, build
 An intermediate cut with M3 at the row ends gave 71 fF, but it left M3p and M3n at opposite ends of each row.
 
 The extracted core simulates slowly, because `signoff extract` writes each 4 um finger of M1 and M3 as its own sg13_lv_nmos (360 devices where the schematic has 36).
-The lane bench at tt took 8 min 50 s on the extracted core against 4 min 0 s on the schematic, both run with one other simulation beside them.
-The same extracted netlist with the parallel fingers merged by hand into four devices (build/merge, not used by any check) ran in 2 min 11 s and gave 69.17 dB and 71.52 dBc where the per-finger netlist gave 68.31 dB and 70.21 dBc.
+The lane bench at tt took 10 min 9 s on the extracted core (build/signoff/layout.lane) against 4 min 0 s on the schematic (build/signoff/layout.lane_schematic), each run with one other simulation beside it.
+An extraction of the intermediate cut with its parallel fingers merged by a one-off script into four devices (build/merge, not used by any check) ran in 2 min 11 s against 8 min 50 s per finger, and gave 69.17 dB and 71.52 dBc where the per-finger netlist gave 68.31 dB and 70.21 dBc.

@@ -55,16 +55,16 @@ A manual lane run with Cr at 700 fF gave 68.75 dB and 70.99 dBc, and one with Cr
 
 ## 4 Extracted core at tt
 
-The following table gives the benches at tt with the extracted core (`signoff sim signoff/cislane.toml BENCH --corner tt`, out folders build/signoff/layout.replica_extracted, layout.lane, layout.track and layout.track_slow_hot).
+The following table gives the benches with the extracted core of the final layout (`signoff sim signoff/cislane.toml BENCH --corner tt`, out folders build/signoff/layout.replica_extracted, layout.lane, layout.track and layout.track_slow_hot).
 
 | Figure | Extracted core |
 |---|---|
-| Collector swing joined, collector node | 0.124 mA |
-| Collector swing open, collector node | 0.934 mA |
-| Swing ratio | 0.132 |
-| Follower HD3 joined and open | -78.28 and -73.78 dBc (gain 4.50 dB) |
-| Lane SINAD and SFDR | 68.31 dB and 70.21 dBc |
+| Collector swing joined, collector node | 0.116 mA |
+| Collector swing open, collector node | 0.926 mA |
+| Swing ratio | 0.125 |
+| Follower HD3 joined and open | -78.40 and -74.01 dBc (gain 4.39 dB) |
+| Lane SINAD and SFDR | 68.32 dB and 70.17 dBc |
 | Lane power | 13.53 mW |
-| Bandwidth at tt and at slow_hot | 2.94 GHz and 2.41 GHz |
+| Bandwidth at tt and at slow_hot | 2.94 GHz and 2.42 GHz |
 
-The layout adds about 70 fF of wiring to each output, so eight units now cover about 87% of the output node, and nine would be needed to null the swing on the extracted core.
+The layout adds about 60 fF of wiring to each output, so eight units now cover about 88% of the output node, and nine would be needed to null the swing on the extracted core.
