@@ -48,7 +48,7 @@ build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/cislane_buffer.gds
+layout: build/layout/cislane_buffer.gds build/extracted/cislane_buffer.merged.spice
 
 build/layout/pcells.gds: layout/pcells.py
 	@mkdir -p build/layout
@@ -58,6 +58,12 @@ build/layout/pcells.gds: layout/pcells.py
 build/layout/cislane_buffer.gds: layout/cislane_buffer.tcl build/layout/pcells.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cislane_buffer.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+# Magic writes every MOS finger as a device of its own, which made the lane
+# 2.5 times slower to simulate, so parallel fingers are merged into one device.
+build/extracted/cislane_buffer.merged.spice: build/layout/cislane_buffer.gds build/xschem/cislane_buffer.spice cislane/merge_fingers.py
+	signoff extract signoff/cislane_buffer.toml cislane_buffer > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) -m cislane.merge_fingers build/extracted/cislane_buffer.spice $@
 
 doc/figures/buffer_layout.png: build/layout/cislane_buffer.gds layout/figure.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/figure.py -rd gds=$< -rd out=$@ > build/layout/figure.log 2>&1

@@ -33,3 +33,7 @@ An intermediate cut with M3 at the row ends gave 71 fF, but it left M3p and M3n 
 The extracted core simulates slowly, because `signoff extract` writes each 4 um finger of M1 and M3 as its own sg13_lv_nmos (360 devices where the schematic has 36).
 The lane bench at tt took 10 min 9 s on the extracted core (build/signoff/layout.lane) against 4 min 0 s on the schematic (build/signoff/layout.lane_schematic), each run with one other simulation beside it.
 An extraction of the intermediate cut with its parallel fingers merged by a one-off script into four devices (build/merge, not used by any check) ran in 2 min 11 s against 8 min 50 s per finger, and gave 69.17 dB and 71.52 dBc where the per-finger netlist gave 68.31 dB and 70.21 dBc.
+
+Fix: `make layout` now merges each group of parallel fingers (same model, gate, bulk, length and drain-source pair) into one device with the widths, finger counts and junction areas added up (`cislane/merge_fingers.py`), and signoff/cislane.toml simulates that netlist (build/extracted/cislane_buffer.merged.spice), which keeps every extracted capacitor.
+The lane bench at tt on it (build/signoff/lead.lane, with the first comparator still in the lane) took 2 min 54 s and gave 68.90 dB SINAD and 70.97 dBc SFDR, against 68.32 dB and 70.17 dBc per finger and 68.97 dB and 71.71 dBc on the schematic.
+The 0.8 dB between the merged and the per-finger netlists was not traced further. One merged device also draws one mismatch sample over its whole width, as the schematic's device does.
