@@ -21,7 +21,7 @@ C {devices/iopin.sym} 0 -570 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 0 -540 0 0 {name=p11 lab=vss}
 L 4 280 -825 1200 -825 {}
 T {Reference and cascode bias} 280 -860 0 0 0.30 0.30 {}
-C {sg13g2_pr/rppd.sym} 320 -720 0 0 {name=R1 w=0.5u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 -720 0 0 {name=R1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -750 0 1 {name=l12 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 320 -690 0 1 {name=l13 sig_type=std_logic lab=vbn}
 T {sets source VDS near 0.2 V} 360 -730 0 0 0.20 0.20 {}
@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 280 -590 0 0 {name=l15 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l16 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 320 -590 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {unit cascode replica} 410 -600 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -470 0 0 {name=M2 l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -470 0 0 {name=M2 l=4u w=10.76u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l18 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 280 -470 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {unit source replica} 410 -480 0 0 0.20 0.20 {}
+T {narrower, units carry 1.13 Iref} 410 -480 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -660 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -690 0 1 {name=l22 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 700 -630 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 80 400 0 0 {name=l49 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l50 sig_type=std_logic lab=cs0}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 210 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=M17 l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=M17 l=4u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l52 sig_type=std_logic lab=cs0}
 C {devices/lab_pin.sym} 80 520 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 520 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 210 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 210 510 0 0 0.20 0.20 {}
 T {bit 1, 2 units} 400 -250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -180 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -210 0 1 {name=l56 sig_type=std_logic lab=vdd}
@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l81 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l82 sig_type=std_logic lab=cs1}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 630 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M27 l=2u w=12u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M27 l=4u w=12u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 490 0 1 {name=l84 sig_type=std_logic lab=cs1}
 C {devices/lab_pin.sym} 500 520 0 0 {name=l85 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 540 550 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 520 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 630 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 630 510 0 0 0.20 0.20 {}
 T {bit 2, 4 units} 820 -250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -180 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -210 0 1 {name=l88 sig_type=std_logic lab=vdd}
@@ -184,12 +184,12 @@ C {devices/lab_pin.sym} 920 400 0 0 {name=l113 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 960 430 0 1 {name=l114 sig_type=std_logic lab=cs2}
 C {devices/lab_pin.sym} 960 400 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 1050 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=M37 l=2u w=12u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=M37 l=4u w=12u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 490 0 1 {name=l116 sig_type=std_logic lab=cs2}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l117 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 960 550 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 520 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 1050 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 1050 510 0 0 0.20 0.20 {}
 T {bit 3, 8 units} 1240 -250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -180 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -210 0 1 {name=l120 sig_type=std_logic lab=vdd}
@@ -233,12 +233,12 @@ C {devices/lab_pin.sym} 1340 400 0 0 {name=l145 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l146 sig_type=std_logic lab=cs3}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l147 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 1470 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=M47 l=2u w=12u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=M47 l=4u w=12u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 490 0 1 {name=l148 sig_type=std_logic lab=cs3}
 C {devices/lab_pin.sym} 1340 520 0 0 {name=l149 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1380 550 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 520 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 1470 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 1470 510 0 0 0.20 0.20 {}
 T {bit 4, 16 units} 1660 -250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -180 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -210 0 1 {name=l152 sig_type=std_logic lab=vdd}
@@ -282,12 +282,12 @@ C {devices/lab_pin.sym} 1760 400 0 0 {name=l177 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l178 sig_type=std_logic lab=cs4}
 C {devices/lab_pin.sym} 1800 400 0 1 {name=l179 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 1890 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 520 0 0 {name=M57 l=2u w=12u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 520 0 0 {name=M57 l=4u w=12u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 490 0 1 {name=l180 sig_type=std_logic lab=cs4}
 C {devices/lab_pin.sym} 1760 520 0 0 {name=l181 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1800 550 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 520 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 1890 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 1890 510 0 0 0.20 0.20 {}
 T {bit 5, 32 units} 2080 -250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -180 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -210 0 1 {name=l184 sig_type=std_logic lab=vdd}
@@ -331,9 +331,9 @@ C {devices/lab_pin.sym} 2180 400 0 0 {name=l209 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l210 sig_type=std_logic lab=cs5}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l211 sig_type=std_logic lab=vss}
 T {cascode, copies of M1} 2310 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 520 0 0 {name=M67 l=2u w=12u ng=4 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 520 0 0 {name=M67 l=4u w=12u ng=4 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 490 0 1 {name=l212 sig_type=std_logic lab=cs5}
 C {devices/lab_pin.sym} 2180 520 0 0 {name=l213 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2220 550 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 520 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {unit source, 24 um2} 2310 510 0 0 0.20 0.20 {}
+T {unit source, 48 um2, saturated} 2310 510 0 0 0.20 0.20 {}
