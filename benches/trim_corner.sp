@@ -1,4 +1,4 @@
-* trim corner: held offset with the 27 C code, read at the corner
+* trim corner: held offset with the 27 C code, and the step at codes 31 and 32
 * ============================================================================
 * trim_corner.sp      Held offset with fused code at the corner
 * ============================================================================
@@ -28,16 +28,17 @@ vtest test 0 0
 vswap swap 0 0
 
 * ----------------------------------------------------------------------------
-* Fuse code: trimmed code, then codes 31 and 32 for the step
+* Fuse code
 * ----------------------------------------------------------------------------
 
 * fuse.spice defines trimmed_k, the trimmed code's bit k in volts
-vt5 trim5 0 pwl(0 {trimmed_5} 24n {trimmed_5} 24.02n {0} 46n {0} 46.02n {vdd})
-vt4 trim4 0 pwl(0 {trimmed_4} 24n {trimmed_4} 24.02n {vdd} 46n {vdd} 46.02n {0})
-vt3 trim3 0 pwl(0 {trimmed_3} 24n {trimmed_3} 24.02n {vdd} 46n {vdd} 46.02n {0})
-vt2 trim2 0 pwl(0 {trimmed_2} 24n {trimmed_2} 24.02n {vdd} 46n {vdd} 46.02n {0})
-vt1 trim1 0 pwl(0 {trimmed_1} 24n {trimmed_1} 24.02n {vdd} 46n {vdd} 46.02n {0})
-vt0 trim0 0 pwl(0 {trimmed_0} 24n {trimmed_0} 24.02n {vdd} 46n {vdd} 46.02n {0})
+.csparam high = {vdd}
+vt5 trim5 0 dc {trimmed_5}
+vt4 trim4 0 dc {trimmed_4}
+vt3 trim3 0 dc {trimmed_3}
+vt2 trim2 0 dc {trimmed_2}
+vt1 trim1 0 dc {trimmed_1}
+vt0 trim0 0 dc {trimmed_0}
 
 * ----------------------------------------------------------------------------
 * Lane and ADC core load
@@ -47,10 +48,37 @@ xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp 
 cadcp holdp 0 20f
 cadcn holdn 0 20f
 
+* ----------------------------------------------------------------------------
+* Trimmed code, then codes 31 and 32
+* ----------------------------------------------------------------------------
+
+* Each code starts a transient from its own operating point, so no
+* self-heating tail of a code change is left in the step. A jump of 31 codes
+* still moves the held offset by 0.1 mV 20 ns later.
 .control
 save v(holdp) v(holdn)
-tran 100p 64n
+tran 100p 24n
 linearize
 wrdata trace.txt v(holdp) v(holdn)
+
+alter vt5 dc = 0
+alter vt4 dc = $&high
+alter vt3 dc = $&high
+alter vt2 dc = $&high
+alter vt1 dc = $&high
+alter vt0 dc = $&high
+tran 100p 10n
+linearize
+wrdata code31.txt v(holdp) v(holdn)
+
+alter vt5 dc = $&high
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+tran 100p 10n
+linearize
+wrdata code32.txt v(holdp) v(holdn)
 .endc
 .end

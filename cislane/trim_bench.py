@@ -26,9 +26,12 @@ CORNER_COLUMNS = ["holdp", "holdn"]
 # Cycles whose held samples are averaged (sample k is read just before edge k+1)
 PRETRIM_CYCLES = range(4, 12)
 TRIMMED_CYCLES = range(76, 84)
+
+# The corner deck runs each code from its own operating point, counting
+# cycles from zero in each of its three records.
 CORNER_CYCLES = range(4, 12)
-CODE31_CYCLES = range(19, 23)
-CODE32_CYCLES = range(28, 32)
+CODE31_CYCLES = range(3, 5)
+CODE32_CYCLES = range(3, 5)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -92,6 +95,14 @@ def at_cycles(time, values, cycles):
 
 def held_mv(time, trace, cycles):
     return 1e3 * float(np.mean(at_cycles(time, trace["holdp"] - trace["holdn"], cycles)))
+
+
+def corner_figures(folder):
+    """Held offset with the trimmed code, and code 31 less code 32, from the corner deck."""
+    at_corner = held_mv(*read_trace(folder / "trace.txt", CORNER_COLUMNS), CORNER_CYCLES)
+    code31 = held_mv(*read_trace(folder / "code31.txt", CORNER_COLUMNS), CODE31_CYCLES)
+    code32 = held_mv(*read_trace(folder / "code32.txt", CORNER_COLUMNS), CODE32_CYCLES)
+    return at_corner, code31 - code32
 
 
 # ============================================================================
@@ -181,9 +192,7 @@ def main():
     (corner / "fuse.spice").write_text(
         "".join(f".param trimmed_{bit} = {{{value} * vdd}}\n" for bit, value in enumerate(bits)))
     run_deck(corner, root / "benches" / "trim_corner.sp")
-    time, trace = read_trace(corner / "trace.txt", CORNER_COLUMNS)
-    at_corner = held_mv(time, trace, CORNER_CYCLES)
-    step = held_mv(time, trace, CODE31_CYCLES) - held_mv(time, trace, CODE32_CYCLES)
+    at_corner, step = corner_figures(corner)
 
     results = dict(figures)
     results.update({

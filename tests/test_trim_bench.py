@@ -1,5 +1,5 @@
 # ============================================================================
-# tests/test_trim_bench.py      Pass codes and header handling of the trim bench
+# tests/test_trim_bench.py      Pass codes, header and corner reads of the trim bench
 # ============================================================================
 
 import numpy as np
@@ -77,3 +77,47 @@ def test_nominal_header_keeps_models_and_seed():
 def test_header_without_temperature_fails():
     with pytest.raises(MeasurementError, match="2 of its"):
         trim_bench.nominal_header(HEADER.replace(".temp 105\n", ""))
+
+
+# ----------------------------------------------------------------------------
+# Corner deck records
+# ----------------------------------------------------------------------------
+
+def write_record(path, held_mv, settle_mv=0.0, cycles=12):
+    """A wrdata file of holdp and holdn whose difference settles to held_mv."""
+    time = np.arange(0, 2e-9 * cycles + 1e-12, 50e-12)
+    held = 1e-3 * (held_mv + settle_mv * np.exp(-time / 1e-9))
+    holdp = 0.55 + held / 2
+    holdn = 0.55 - held / 2
+    np.savetxt(path, np.column_stack([time, holdp, time, holdn]))
+
+
+def test_corner_figures_read_offset_and_step(tmp_path):
+    write_record(tmp_path / "trace.txt", -1.4, settle_mv=0.5)
+    write_record(tmp_path / "code31.txt", 0.45, settle_mv=2.0, cycles=5)
+    write_record(tmp_path / "code32.txt", 0.15, settle_mv=2.0, cycles=5)
+    at_corner, step = trim_bench.corner_figures(tmp_path)
+    assert at_corner == pytest.approx(-1.4, abs=1e-3)
+    assert step == pytest.approx(0.30, abs=1e-3)
+
+
+def test_corner_step_keeps_its_sign(tmp_path):
+    write_record(tmp_path / "trace.txt", 0.2)
+    write_record(tmp_path / "code31.txt", 0.10, cycles=5)
+    write_record(tmp_path / "code32.txt", 0.35, cycles=5)
+    assert trim_bench.corner_figures(tmp_path)[1] == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_corner_record_missing_fails(tmp_path):
+    write_record(tmp_path / "trace.txt", 0.2)
+    write_record(tmp_path / "code31.txt", 0.45, cycles=5)
+    with pytest.raises(MeasurementError, match="missing"):
+        trim_bench.corner_figures(tmp_path)
+
+
+def test_corner_record_too_short_fails(tmp_path):
+    write_record(tmp_path / "trace.txt", 0.2)
+    write_record(tmp_path / "code31.txt", 0.45, cycles=3)
+    write_record(tmp_path / "code32.txt", 0.15, cycles=5)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        trim_bench.corner_figures(tmp_path)
