@@ -1,6 +1,6 @@
-* dacstep: held offset after each single-bit toggle of the trim code
+* dacstep: held offset after the blank-fuse jump and each single-bit toggle
 * ============================================================================
-* dacstep.sp      Trim DAC settling after single-bit toggles
+* dacstep.sp      Trim DAC settling at the controller's waits
 * ============================================================================
 
 .include $ROOT/spice/cislane.spice
@@ -23,16 +23,19 @@ vtest test 0 0
 vswap swap 0 0
 
 * ----------------------------------------------------------------------------
-* Trim code 32, 33, 35, 39, 47, 63, 31: one bit toggles every 32 ns
+* Trim code 0, 32, 33, 35, 39, 47, 63, 31
 * ----------------------------------------------------------------------------
 
+* Blank fuses put the first trial 32 codes away from code 0. That jump's tail
+* still moves the held offset by 0.07 mV over the 30 ns after its late read,
+* so the single-bit toggles start 64 ns after it and then come every 32 ns.
 * Each toggle comes 20 ps after a rising clock edge, as from the controller.
-vt0 trim0 0 pwl(0 0 10.02n 0 10.04n {vdd})
-vt1 trim1 0 pwl(0 0 42.02n 0 42.04n {vdd})
-vt2 trim2 0 pwl(0 0 74.02n 0 74.04n {vdd})
-vt3 trim3 0 pwl(0 0 106.02n 0 106.04n {vdd})
-vt4 trim4 0 pwl(0 0 138.02n 0 138.04n {vdd})
-vt5 trim5 0 pwl(0 {vdd} 170.02n {vdd} 170.04n 0)
+vt5 trim5 0 pwl(0 0 10.02n 0 10.04n {vdd} 234.02n {vdd} 234.04n 0)
+vt0 trim0 0 pwl(0 0 74.02n 0 74.04n {vdd})
+vt1 trim1 0 pwl(0 0 106.02n 0 106.04n {vdd})
+vt2 trim2 0 pwl(0 0 138.02n 0 138.04n {vdd})
+vt3 trim3 0 pwl(0 0 170.02n 0 170.04n {vdd})
+vt4 trim4 0 pwl(0 0 202.02n 0 202.04n {vdd})
 
 * ----------------------------------------------------------------------------
 * Lane and ADC core load
@@ -42,33 +45,44 @@ xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp 
 cadcp holdp 0 20f
 cadcn holdn 0 20f
 
+* ----------------------------------------------------------------------------
+* Held offset 2 ns, at the wait and 30 ns after each change
+* ----------------------------------------------------------------------------
+
+* A wait of w extra cycles reads the held sample 2(w+1) ns less 50 ps after
+* the change. The waits are 11, 9, 6, 2, 0 and 0 cycles for bits 5 to 0.
 .control
 save v(holdp) v(holdn)
-tran 50p 202n
+tran 50p 266n
 let held = 1e3 * (v(holdp) - v(holdn))
-meas tran before find held at=9.95n
-meas tran early0 find held at=11.95n
-meas tran waited0 find held at=11.95n
-meas tran late0 find held at=39.95n
-meas tran early1 find held at=43.95n
-meas tran waited1 find held at=45.95n
-meas tran late1 find held at=71.95n
-meas tran early2 find held at=75.95n
-meas tran waited2 find held at=81.95n
-meas tran late2 find held at=103.95n
-meas tran early3 find held at=107.95n
-meas tran waited3 find held at=117.95n
-meas tran late3 find held at=135.95n
-meas tran early4 find held at=139.95n
-meas tran waited4 find held at=151.95n
-meas tran late4 find held at=167.95n
-meas tran early5 find held at=171.95n
-meas tran waited5 find held at=187.95n
-meas tran late5 find held at=199.95n
 
-* worst error at the controller's wait for each bit (1, 2, 4, 6, 7 and 9
-* cycles), and the raw 2 ns error of each bit
-let settle_error_mv = 0
+meas tran earlyjump  find held at=11.95n
+meas tran waitedjump find held at=33.95n
+meas tran latejump   find held at=39.95n
+meas tran before     find held at=73.95n
+meas tran early0     find held at=75.95n
+meas tran waited0    find held at=75.95n
+meas tran late0      find held at=103.95n
+meas tran early1     find held at=107.95n
+meas tran waited1    find held at=107.95n
+meas tran late1      find held at=135.95n
+meas tran early2     find held at=139.95n
+meas tran waited2    find held at=143.95n
+meas tran late2      find held at=167.95n
+meas tran early3     find held at=171.95n
+meas tran waited3    find held at=183.95n
+meas tran late3      find held at=199.95n
+meas tran early4     find held at=203.95n
+meas tran waited4    find held at=221.95n
+meas tran late4      find held at=231.95n
+meas tran early5     find held at=235.95n
+meas tran waited5    find held at=257.95n
+meas tran late5      find held at=263.95n
+
+* worst error at the waits, and the raw 2 ns error of each change
+let settle_error_mv = abs(waitedjump - latejump)
+let early_error_jump_mv = earlyjump - latejump
+echo "early_error_jump_mv = $&early_error_jump_mv"
 let error0 = abs(waited0 - late0)
 if error0 > settle_error_mv
   let settle_error_mv = error0
