@@ -12,7 +12,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS       := $(basename $(notdir $(wildcard xschem/cislane_*.sch)))
 NETLISTS    := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl sim test signoff plots clean
+.PHONY: all netlist rtl sim test signoff crossed plots clean
 
 all: netlist rtl
 
@@ -55,6 +55,23 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Crossed corners, outside CI: one signoff sim per corner, then the page in
+# doc/ from the runs' own tables. A missed row does not stop the others.
+CROSSED         := slow_cold_bcs fast_hot_wcs slow_cold_vcca_high slow_cold_vdd_high fast_hot_low
+CROSSED_BENCHES := track startup lane dacstep comp
+CROSSED_SAMPLES := 2
+
+crossed: all
+	@mkdir -p build/signoff
+	@for corner in $(CROSSED); do \
+	  signoff sim crossed/cislane_crossed.toml $(CROSSED_BENCHES) --corner $$corner \
+	    --samples $(CROSSED_SAMPLES) -j 2 --out build/signoff/crossed.$$corner \
+	    > build/signoff/crossed.$$corner.log 2>&1; \
+	  tail -n 2 build/signoff/crossed.$$corner.log; \
+	done
+	$(PYTHON) scripts/crossed_table.py $(CROSSED_SAMPLES) $(CROSSED) > doc/crossed_corners.md.new
+	mv doc/crossed_corners.md.new doc/crossed_corners.md
 
 # Datasheet curves, drawn from the last signoff run
 plots:

@@ -80,6 +80,7 @@ Two commands set up and run everything:
 
 `make signoff` runs `signoff run` on each configuration in `signoff/`, and `.ci/run` installs the packages, runs `make test`, runs the sign-off and prints `signoff/pending`, the list of what is not met or not built yet.
 `make plots` redraws the datasheet curves in `doc/figures/` from the last sign-off run.
+`make crossed` runs the track, startup, lane, dacstep and comp benches at five crossed corners that the sign-off corners do not combine (`crossed/cislane_crossed.toml`, outside CI) and writes `doc/crossed_corners.md`.
 
 ## Layout of the repository
 
