@@ -58,8 +58,9 @@ and carries the estimated wire loads on the nets between them.
        output SR latch
      - VDD
    * - cislane_trimdac
-     - 6-bit binary NMOS current-steering DAC, cascoded units, one bit steering
-       its current to outp or outn
+     - 6-bit binary NMOS current-steering DAC, cascoded units of 1.13 times
+       the idac reference (16.8 uA at tt), one bit steering its current to
+       outp or outn
      - VDD, current from idac
    * - cislane_bias
      - Beta multiplier (rppd) with start-up, vbn for the sinks, vb2 for the
