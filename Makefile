@@ -56,22 +56,32 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Crossed corners, outside CI: one signoff sim per corner, then the page in
-# doc/ from the runs' own tables. A missed row does not stop the others.
+# Crossed corners, outside CI: one signoff sim per corner for the benches
+# without mismatch and one for the comparator's samples, then the page in doc/
+# from the runs' own tables. A missed row does not stop the others.
 CROSSED         := slow_cold_bcs fast_hot_wcs slow_cold_vcca_high slow_cold_vdd_high fast_hot_low
-CROSSED_BENCHES := track startup lane dacstep comp
+CROSSED_BENCHES := track startup lane dacstep
 CROSSED_SAMPLES := 2
+CROSSED_INPUTS  := $(NETLISTS) crossed/cislane_crossed.toml signoff/cislane.toml \
+                   signoff/cislane.limits.toml spice/cislane.spice $(wildcard benches/*.sp)
+CROSSED_TABLES  := $(foreach corner,$(CROSSED),build/signoff/crossed.$(corner)/spec/table.md \
+                     build/signoff/crossed.$(corner).comp/spec/table.md)
 
-crossed: all
-	@mkdir -p build/signoff
-	@for corner in $(CROSSED); do \
-	  signoff sim crossed/cislane_crossed.toml $(CROSSED_BENCHES) --corner $$corner \
-	    --samples $(CROSSED_SAMPLES) -j 2 --out build/signoff/crossed.$$corner \
-	    > build/signoff/crossed.$$corner.log 2>&1; \
-	  tail -n 2 build/signoff/crossed.$$corner.log; \
-	done
+crossed: $(CROSSED_TABLES)
 	$(PYTHON) scripts/crossed_table.py $(CROSSED_SAMPLES) $(CROSSED) > doc/crossed_corners.md.new
 	mv doc/crossed_corners.md.new doc/crossed_corners.md
+
+build/signoff/crossed.%.comp/spec/table.md: $(CROSSED_INPUTS) | rtl
+	@mkdir -p build/signoff
+	-signoff sim crossed/cislane_crossed.toml comp --corner $* --samples $(CROSSED_SAMPLES) \
+	  -j 2 --out build/signoff/crossed.$*.comp > build/signoff/crossed.$*.comp.log 2>&1
+	@tail -n 2 build/signoff/crossed.$*.comp.log
+
+build/signoff/crossed.%/spec/table.md: $(CROSSED_INPUTS) | rtl
+	@mkdir -p build/signoff
+	-signoff sim crossed/cislane_crossed.toml $(CROSSED_BENCHES) --corner $* \
+	  -j 2 --out build/signoff/crossed.$* > build/signoff/crossed.$*.log 2>&1
+	@tail -n 2 build/signoff/crossed.$*.log
 
 # Datasheet curves, drawn from the last signoff run
 plots:

@@ -36,20 +36,23 @@ def main(samples, names):
         "specification's ranges allow but the five sign-off corners do not combine. "
         f"Every figure comes from `make crossed` on commit {commit}"
         f"{' with uncommitted changes' if dirty else ''}, which runs `signoff sim` on "
-        f"`{CONFIG}` with the benches track, startup, lane, dacstep and comp, one corner at a time, "
-        "with all cells simulated from their schematics. The comparator rows use "
-        f"{samples} mismatch samples per corner. The tables are the runs' own spec/table.md, and a row that misses "
-        "its limit is listed as missed. These corners are not part of the sign-off.",
+        f"`{CONFIG}` one corner at a time, once with the benches track, startup, lane and "
+        "dacstep and once with the comparator bench, with all cells simulated from their "
+        f"schematics. The comparator rows use {samples} mismatch samples per corner and "
+        "describe the comparator cell of that commit. The tables are the runs' own "
+        "spec/table.md, and a row that misses its limit is listed as missed. These corners "
+        "are not part of the sign-off.",
         "",
     ]
     for number, name in enumerate(names, start=1):
-        table = RUNS / f"crossed.{name}" / "spec" / "table.md"
         if name not in settings:
             raise SystemExit(f"corner {name} is not in {CONFIG}")
-        if not table.is_file():
-            raise SystemExit(f"{table} is missing: the run of corner {name} did not finish")
-        lines += [f"## {number} {name}", "", f"Corner {name} is {describe(settings[name])}. "
-                  f"The run is in `{table.parent.parent}`.", "", table.read_text().strip(), ""]
+        lines += [f"## {number} {name}", "", f"Corner {name} is {describe(settings[name])}.", ""]
+        for folder in (RUNS / f"crossed.{name}", RUNS / f"crossed.{name}.comp"):
+            table = folder / "spec" / "table.md"
+            if not table.is_file():
+                raise SystemExit(f"{table} is missing: the run in {folder} did not finish")
+            lines += [f"Run `{folder}`:", "", table.read_text().strip(), ""]
     sys.stdout.write("\n".join(lines))
 
 
