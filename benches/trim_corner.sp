@@ -7,10 +7,12 @@
 .include cells.spice
 .include lane.spice
 .include fuse.spice
-* 1 Tohm from every node lets the operating point converge at slow_cold,
-* where the bias and the followers otherwise end in NaN. Some mismatch samples
-* at slow_cold also need a gmin of 10 pS.
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+* 10 Gohm from every node lets the operating point converge at slow_cold,
+* where the bias and the followers otherwise end in NaN. Each code starts
+* from its own operating point, and with 1 Tohm and a gmin of 10 pS code 31
+* still failed for some mismatch samples. 10 Gohm drains both held nodes
+* alike, by 0.13 mV in a hold.
+.option method=gear reltol=1e-4 rshunt=1e10 gmin=1e-11
 
 * ----------------------------------------------------------------------------
 * Supplies, shorted inputs, clock

@@ -8,4 +8,10 @@ The tail alone therefore moved the figure by 0.13 to 0.17 mV, and the unit misma
 Fix: the corner deck runs three transients, each from its own operating point, with the DC fuse sources changed by alter between them, so the mismatch draw is kept.
 The trimmed code runs 12 cycles (held offset of cycles 4 to 11), and codes 31 and 32 run 5 cycles each (cycles 3 and 4).
 The step read from the operating point settles within 1 uV by cycle 3 at tt.
-The deck simulates 22 cycles a sample instead of 32.
+The deck simulates 22 cycles a sample instead of 32, with three operating points instead of one.
+
+Three operating points a sample are three chances for the slow_cold operating point to fail.
+With 1 Tohm from every node and a gmin of 10 pS, code 31 at slow_cold found no operating point without mismatch and for seeds 3, 4 and 5, and the DAC of commit 415ea7f failed seeds 4 and 5 as well.
+With 10 Gohm from every node (rshunt=1e10) the deck converged without mismatch and for seeds 3, 4 and 5 at slow_cold, and the step at tt moved by 0.1 uV, so the corner deck uses that.
+Seed 2 at slow_cold still finds no operating point for codes 31 (its trimmed code was set to 31 in this run), so the deck can still fail a slow_cold sample and stays open.
+These runs were by hand on the schematic, with the trimmed code set to 31.
