@@ -6,6 +6,7 @@ The corner deck of commit 3b5c2c2 with the DAC of commit 958de90, run by hand wi
 | Corner | Step (31 less 32) |
 |---|---|
 | tt | 0.302 mV |
+| slow_cold | 0.327 mV (10 Gohm shunts, commit 31aabfd) |
 | slow_hot | 0.533 mV |
 | fast_cold | 0.222 mV |
 | fast_hot | 0.351 mV |
