@@ -32,7 +32,7 @@ def test_known_third_harmonic(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert values["sfdr_dbc"] == pytest.approx(60.0, abs=0.05)
     assert values["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
-    assert values["amplitude_mv"] == pytest.approx(380.0, rel=1e-3)
+    assert values["amplitude_peak_mv"] == pytest.approx(380.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("hd2, hd3, worst", [(3e-3, 1e-3, 50.46), (1e-3, 3e-3, 50.46)])
