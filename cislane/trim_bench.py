@@ -26,7 +26,6 @@ CORNER_COLUMNS = ["holdp", "holdn"]
 # Cycles whose held samples are averaged (sample k is read just before edge k+1)
 PRETRIM_READS = 4
 FIRST_TRIAL = 32
-TRIMMED_CYCLES = range(76, 84)
 
 # The corner deck runs each code from its own operating point, counting
 # cycles from zero in each of its three records.
@@ -183,35 +182,55 @@ def search_figures(time, trace, vdd):
 # Bench
 # ============================================================================
 
+def is_nominal(environment):
+    """True where the corner's own temperature and supplies are the search's."""
+    try:
+        values = {"temp": float(environment["SIGNOFF_TEMP"]), "vdd": float(environment["SIGNOFF_VDD"]),
+                  "vcca": float(environment["SIGNOFF_VCCA"])}
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"corner settings missing or garbled: {error}")
+    return all(abs(values[name] - NOMINAL[name]) < 1e-9 for name in NOMINAL)
+
+
+def fused_code_run(folder, header, netlist, root, code):
+    """Held offset with `code`, and the step at codes 31 and 32, each from its operating point."""
+    prepare(folder, header, netlist, root)
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    (folder / "fuse.spice").write_text(
+        "".join(f".param trimmed_{bit} = {{{value} * vdd}}\n" for bit, value in enumerate(bits)))
+    run_deck(folder, root / "benches" / "trim_corner.sp")
+    return corner_figures(folder)
+
+
 def main():
     root = Path.cwd()
     run_folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
     controller = root / "build" / "rtl" / "cislane_trim.vvp"
     if not controller.is_file():
         raise MeasurementError(f"{controller} is missing; run make rtl")
 
     # search at 27 C, nominal supplies
     search = run_folder / "search"
-    prepare(search, nominal_header(header_text), netlist, root)
+    nominal = nominal_header(header_text)
+    prepare(search, nominal, netlist, root)
     (search / "controller.spice").write_text(
         f'.model cislane_trim_model d_cosim simulation="ivlng" sim_args=["{controller}"]\n')
     run_deck(search, root / "benches" / "trim_search.sp")
     time, trace = read_trace(search / "trace.txt", SEARCH_COLUMNS)
     figures = search_figures(time, trace, NOMINAL["vdd"])
     pretrim = held_mv(time, trace, figures.pop("pretrim_cycles"))
-    trimmed = held_mv(time, trace, TRIMMED_CYCLES)
 
-    # the same code at the corner
-    corner = run_folder / "corner"
-    prepare(corner, header_text, netlist, root)
-    bits = [(figures["code"] >> bit) & 1 for bit in range(6)]
-    (corner / "fuse.spice").write_text(
-        "".join(f".param trimmed_{bit} = {{{value} * vdd}}\n" for bit, value in enumerate(bits)))
-    run_deck(corner, root / "benches" / "trim_corner.sp")
-    at_corner, step = corner_figures(corner)
+    # The fused code is read from the operating point, as after power-up in
+    # mission mode, so no self-heating tail of the last code change is left.
+    trimmed, trimmed_step = fused_code_run(run_folder / "trimmed", nominal, netlist, root,
+                                           figures["code"])
+    if is_nominal(os.environ):
+        at_corner, step = trimmed, trimmed_step
+    else:
+        at_corner, step = fused_code_run(run_folder / "corner", header_text, netlist, root,
+                                         figures["code"])
 
     results = dict(figures)
     results.update({
@@ -221,7 +240,6 @@ def main():
         "offset_corner_signed_mv": at_corner,
         "offset_corner_mv": abs(at_corner),
         "step_mv": step,
-        "corner_vdd": corner_vdd,
     })
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

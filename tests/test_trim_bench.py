@@ -142,3 +142,17 @@ def test_corner_record_too_short_fails(tmp_path):
     write_record(tmp_path / "code32.txt", 0.15, cycles=5)
     with pytest.raises(MeasurementError, match="outside the record"):
         trim_bench.corner_figures(tmp_path)
+
+
+def test_nominal_corner_is_recognised():
+    settings = {"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCCA": "1.8"}
+    assert trim_bench.is_nominal(settings)
+    assert not trim_bench.is_nominal(dict(settings, SIGNOFF_VDD="1.14"))
+    assert not trim_bench.is_nominal(dict(settings, SIGNOFF_TEMP="105"))
+
+
+def test_garbled_corner_settings_fail():
+    with pytest.raises(MeasurementError, match="garbled"):
+        trim_bench.is_nominal({"SIGNOFF_TEMP": "warm", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCCA": "1.8"})
+    with pytest.raises(MeasurementError, match="missing"):
+        trim_bench.is_nominal({"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"})
