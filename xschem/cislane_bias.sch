@@ -16,8 +16,9 @@ T {Outputs
 C {devices/opin.sym} -400 100 0 0 {name=p1 lab=vbn}
 C {devices/opin.sym} -400 140 0 0 {name=p2 lab=vb2}
 C {devices/opin.sym} -400 180 0 0 {name=p3 lab=idac}
-C {devices/iopin.sym} -400 220 0 0 {name=p4 lab=vcca}
-C {devices/iopin.sym} -400 260 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -400 220 0 0 {name=p6 lab=icomp}
+C {devices/iopin.sym} -400 260 0 0 {name=p4 lab=vcca}
+C {devices/iopin.sym} -400 300 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l101 sig_type=std_logic lab=vcca}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l102 sig_type=std_logic lab=pgate}
@@ -121,3 +122,10 @@ C {devices/lab_pin.sym} 4780 0 0 0 {name=l158 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 4820 30 0 0 {name=l159 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 4820 0 0 0 {name=l160 sig_type=std_logic lab=vcca}
 T {3 units, 15 uA into the DAC diode} 4760 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 300 0 0 {name=MNcomp l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5420 270 0 0 {name=l161 sig_type=std_logic lab=icomp}
+C {devices/lab_pin.sym} 5380 300 0 0 {name=l162 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 5420 330 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5420 300 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {copy of MN1, sinks 20 uA from the
+preamplifier only in test mode} 5360 355 0 0 0.2 0.2 {}
