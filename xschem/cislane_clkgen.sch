@@ -31,17 +31,6 @@ T {minimum load on clkb} 260 140 0 0 0.2 0.2 {}
 T {minimum load on clkb} 460 140 0 0 0.2 0.2 {}
 T {stacked, same as PMOS} 260 440 0 0 0.2 0.2 {}
 T {stacked, same as PMOS} 460 440 0 0 0.2 0.2 {}
-T {weak, sets delay with CDL} 1060 140 0 0 0.2 0.2 {}
-T {weak, sets delay with CDL} 1060 440 0 0 0.2 0.2 {}
-T {6 fF, trims clkc to 200 ps} 1260 790 0 0 0.2 0.2 {}
-T {drives the 22 um NOR input} 1860 140 0 0 0.2 0.2 {}
-T {half of PMOS} 1860 440 0 0 0.2 0.2 {}
-T {series pair, clkc rise in 35 ps} 2260 -10 0 0 0.2 0.2 {}
-T {series pair, clkc rise in 35 ps} 2260 240 0 0 0.2 0.2 {}
-T {clkc low in test off} 2260 540 0 0 0.2 0.2 {}
-T {clk rise resets clkc directly} 2660 540 0 0 0.2 0.2 {}
-T {clkc is reset straight from the clk pin, so it falls about 25 ps after clk rises,
-before trk rises and the held nodes move.} -200 900 0 0 0.25 0.25 {}
 C {ipin.sym} -500 -1000 0 0 {name=p1 lab=clk}
 C {ipin.sym} -500 -960 0 0 {name=p2 lab=test}
 C {opin.sym} -500 -920 0 0 {name=p3 lab=trk}
@@ -273,10 +262,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 180 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 980 150 0 1 {name=l92 lab=armb}
-C {lab_pin.sym} 1020 120 0 0 {name=l93 lab=delay}
-C {lab_pin.sym} 1020 150 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 1020 180 0 0 {name=l201 lab=delay_drive}
+C {lab_pin.sym} 980 150 0 1 {name=l202 lab=armb}
+C {lab_pin.sym} 1020 120 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 1020 150 0 0 {name=l204 lab=vdd}
+T {drives the first RC} 1060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MNDL
 l=0.13u
 w=1u
@@ -285,88 +275,159 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 420 0 0 {name=l96 lab=delay}
-C {lab_pin.sym} 980 450 0 1 {name=l97 lab=armb}
-C {lab_pin.sym} 1020 480 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 1020 450 0 0 {name=l99 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CDL
+C {lab_pin.sym} 1020 420 0 0 {name=l205 lab=delay_drive}
+C {lab_pin.sym} 980 450 0 1 {name=l206 lab=armb}
+C {lab_pin.sym} 1020 480 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 1020 450 0 0 {name=l208 lab=vss}
+T {half of PMOS} 1060 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=RDL
+w=1u
+l=11.5u
+m=1
+b=0
+model=rppd
+body=vss
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 120 0 0 {name=l209 lab=delay_drive}
+C {lab_pin.sym} 1200 180 0 0 {name=l210 lab=delay}
+T {3 kohm, tracks the preamplifier load} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 450 0 0 {name=CDL
 model=cap_cmim
-w=2u
-l=2u
+w=6u
+l=6u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 770 0 0 {name=l101 lab=delay}
-C {lab_pin.sym} 1200 830 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MPDB
+C {lab_pin.sym} 1200 420 0 0 {name=l211 lab=delay}
+C {lab_pin.sym} 1200 480 0 0 {name=l212 lab=vss}
+T {55 fF} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=MPDB
 l=0.13u
-w=6u
-ng=3
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 180 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 1780 150 0 1 {name=l105 lab=delay}
-C {lab_pin.sym} 1820 120 0 0 {name=l106 lab=delayb}
-C {lab_pin.sym} 1820 150 0 0 {name=l107 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MNDB
+C {lab_pin.sym} 1420 180 0 0 {name=l213 lab=delayb}
+C {lab_pin.sym} 1380 150 0 1 {name=l214 lab=delay}
+C {lab_pin.sym} 1420 120 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 1420 150 0 0 {name=l216 lab=vdd}
+T {minimum logic} 1460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 450 0 0 {name=MNDB
 l=0.13u
-w=3u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 420 0 0 {name=l217 lab=delayb}
+C {lab_pin.sym} 1380 450 0 1 {name=l218 lab=delay}
+C {lab_pin.sym} 1420 480 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 1420 450 0 0 {name=l220 lab=vss}
+T {half of PMOS} 1460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=MPDD
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 180 0 0 {name=l221 lab=delay_buffer}
+C {lab_pin.sym} 1580 150 0 1 {name=l222 lab=delayb}
+C {lab_pin.sym} 1620 120 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 1620 150 0 0 {name=l224 lab=vdd}
+T {drives the second RC} 1660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 450 0 0 {name=MNDD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 420 0 0 {name=l225 lab=delay_buffer}
+C {lab_pin.sym} 1580 450 0 1 {name=l226 lab=delayb}
+C {lab_pin.sym} 1620 480 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 1620 450 0 0 {name=l228 lab=vss}
+T {half of PMOS} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 150 0 0 {name=RDM
+w=1u
+l=11.5u
+m=1
+b=0
+model=rppd
+body=vss
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 120 0 0 {name=l229 lab=delay_buffer}
+C {lab_pin.sym} 1800 180 0 0 {name=l230 lab=delay2}
+T {3 kohm, same as RDL} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 450 0 0 {name=CDM
+model=cap_cmim
+w=6u
+l=6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 420 0 0 {name=l231 lab=delay2}
+C {lab_pin.sym} 1800 480 0 0 {name=l232 lab=vss}
+T {55 fF} 1860 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=MPDC
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 180 0 0 {name=l233 lab=delay2b}
+C {lab_pin.sym} 1980 150 0 1 {name=l234 lab=delay2}
+C {lab_pin.sym} 2020 120 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 2020 150 0 0 {name=l236 lab=vdd}
+T {minimum logic} 2060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MNDC
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 420 0 0 {name=l237 lab=delay2b}
+C {lab_pin.sym} 1980 450 0 1 {name=l238 lab=delay2}
+C {lab_pin.sym} 2020 480 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 2020 450 0 0 {name=l240 lab=vss}
+T {half of PMOS} 2060 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MPCC
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 180 0 0 {name=l241 lab=clkc}
+C {lab_pin.sym} 2180 150 0 1 {name=l242 lab=delay2b}
+C {lab_pin.sym} 2220 120 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 2220 150 0 0 {name=l244 lab=vdd}
+T {clkc rise into 40 fF} 2260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 450 0 0 {name=MNCC
+l=0.13u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 420 0 0 {name=l109 lab=delayb}
-C {lab_pin.sym} 1780 450 0 1 {name=l110 lab=delay}
-C {lab_pin.sym} 1820 480 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1820 450 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPCCA
-l=0.13u
-w=16u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 30 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 2180 0 0 1 {name=l115 lab=delayb}
-C {lab_pin.sym} 2220 -30 0 0 {name=l116 lab=clkc_stack}
-C {lab_pin.sym} 2220 0 0 0 {name=l117 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=MPCCB
-l=0.13u
-w=16u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 280 0 0 {name=l119 lab=clkc_stack}
-C {lab_pin.sym} 2180 250 0 1 {name=l120 lab=clk}
-C {lab_pin.sym} 2220 220 0 0 {name=l121 lab=clkc}
-C {lab_pin.sym} 2220 250 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 550 0 0 {name=MNCCA
-l=0.13u
-w=6u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 520 0 0 {name=l124 lab=clkc}
-C {lab_pin.sym} 2180 550 0 1 {name=l125 lab=delayb}
-C {lab_pin.sym} 2220 580 0 0 {name=l126 lab=vss}
-C {lab_pin.sym} 2220 550 0 0 {name=l127 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 550 0 0 {name=MNCCB
-l=0.13u
-w=6u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 520 0 0 {name=l129 lab=clkc}
-C {lab_pin.sym} 2580 550 0 1 {name=l130 lab=clk}
-C {lab_pin.sym} 2620 580 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 2620 550 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 2220 420 0 0 {name=l245 lab=clkc}
+C {lab_pin.sym} 2180 450 0 1 {name=l246 lab=delay2b}
+C {lab_pin.sym} 2220 480 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 2220 450 0 0 {name=l248 lab=vss}
+T {half of PMOS} 2260 440 0 0 0.2 0.2 {}
+T {Two RC stages delay both clkc edges by about 0.8 ns, so clkc is high from 0.8 ns after the sampling edge
+until 0.8 ns after the next rising clk edge. Each RC settles within its half period, so the delay does not
+depend on the previous cycle, and the rppd tracks the preamplifier load across corners.} -200 900 0 0 0.25 0.25 {}
