@@ -51,9 +51,9 @@ rkeepn keepn xsamp.bootn_bot {keep_r}
 xbuf  inp inn repp repn outp outn holdp holdn vbn vb2 vcca 0 cislane_buffer
 xsamp outp outn holdp holdn trk trkb vdd 0 cislane_sampler
 xclk  clk test trk trkb clkc vdd 0 cislane_clkgen
-xcomp holdp holdn clkc test swap cmp vdd 0 cislane_comp
+xcomp holdp holdn clkc test swap cmp icomp vcca vdd 0 cislane_comp
 xdac  trim0 trim1 trim2 trim3 trim4 trim5 outp outn idac vdd 0 cislane_trimdac
-xbias vbn vb2 idac vcca 0 cislane_bias
+xbias vbn vb2 idac icomp vcca 0 cislane_bias
 cwinp inp 0 12f
 cwinn inn 0 12f
 cwoutp outp 0 13f

@@ -12,9 +12,9 @@
 xbuf  inp inn inp inn outp outn holdp holdn vbn vb2 vcca vss cislane_buffer
 xsamp outp outn holdp holdn trk trkb vdd vss cislane_sampler
 xclk  clk test trk trkb clkc vdd vss cislane_clkgen
-xcomp holdp holdn clkc test swap cmp vdd vss cislane_comp
+xcomp holdp holdn clkc test swap cmp icomp vcca vdd vss cislane_comp
 xdac  trim0 trim1 trim2 trim3 trim4 trim5 outp outn idac vdd vss cislane_trimdac
-xbias vbn vb2 idac vcca vss cislane_bias
+xbias vbn vb2 idac icomp vcca vss cislane_bias
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -40,5 +40,6 @@ cw_sampler_trkb  trkb   vss {wire_sampler * 10f}
 
 cw_comp_clkc     clkc   vss 15f
 cw_dac_idac      idac   vss 10f
+cw_comp_icomp    icomp  vss 10f
 
 .ends cislane
