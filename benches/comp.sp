@@ -1,145 +1,234 @@
-* Cislane comparator testbench: input offset and decision time
-* ==========================================================================
-* comp.sp                cislane_comp offset and decision time
-* ==========================================================================
+Cislane comparator testbench: offset, kick and decision time on held nodes
+* ============================================================================
+* comp.sp      Comparator offset, kick and decision time
+* ============================================================================
 
-* decision = 0 finds the offset at 0.55 V common mode; decision = 1 finds the
-* trip points at 0.50 and 0.60 V and times the decision at each of them.
 .param decision = 1
-.param vcm  = 0.55
-.param vdif = 0
+.param vcm      = 0.55
+.param vdif     = 0
+.param swapped  = 0
 bmode mode 0 v = {decision}
 
-* --------------------------------------------------------------------------
-* Held nodes
-* --------------------------------------------------------------------------
-vsupply   vdd     0       {vdd}
-vplus     srcp    0       {vcm + vdif/2}
-vminus    srcn    0       {vcm - vdif/2}
-rplus     srcp    inp     100
-rminus    srcn    inn     100
-choldp    inp     0       400f
-choldn    inn     0       400f
+* ----------------------------------------------------------------------------
+* Supplies, 50 ohm sources, clock
+* ----------------------------------------------------------------------------
 
-* --------------------------------------------------------------------------
-* Clock, mode and load
-* --------------------------------------------------------------------------
-* clkc rises at 0.2, 2.2 and 4.2 ns and is high for 0.8 ns, the longest
-* window the clock generator gives.
-vclock    clksrc  0       pulse(0 {vdd} 0.2n 20p 20p 0.78n 2n)
-rclock    clksrc  clkc    50
-vtest     test    0       {vdd}
-vswap     swap    0       0
-cload     cmp     0       5f
+vvcca vcca 0 {vcca}
+vvdd  vdd  0 {vdd}
+vplus  srcp 0 {vcm + vdif/2}
+vminus srcn 0 {vcm - vdif/2}
+rplus  srcp inp 50
+rminus srcn inn 50
 
-x1 inp inn clkc test swap cmp vdd 0 cislane_comp
+* The run starts in hold, where the operating point charges the bootstrap
+* capacitors, tracks for 1 ns and samples at about 1.11 ns.
+vclk  clks 0 pulse(0 {vdd} 0.1n 20p 20p 980p 2n)
+rclk  clks clk 50
+vtest test 0 {vdd}
+vswap swap 0 {swapped * vdd}
+vidac idac 0 0.6
+
+* ----------------------------------------------------------------------------
+* Held nodes as in the lane
+* ----------------------------------------------------------------------------
+
+xsamp inp inn holdp holdn trk trkb vdd 0 cislane_sampler
+xclk  clk test trk trkb clkc vdd 0 cislane_clkgen
+xcsp  holdp 0 cap_cmim w=16.3u l=16.3u m=1
+xcsn  holdn 0 cap_cmim w=16.3u l=16.3u m=1
+cadcp holdp 0 20f
+cadcn holdn 0 20f
+cwirep holdp 0 14f
+cwiren holdn 0 14f
+cwclkc clkc 0 15f
+cwicomp icomp 0 10f
+xcomp holdp holdn clkc test swap cmp icomp vcca vdd 0 cislane_comp
+xbias vbn vb2 idac icomp vcca 0 cislane_bias
+cload cmp 0 5f
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* --------------------------------------------------------------------------
-* Trip point search and decision time
-* --------------------------------------------------------------------------
-* The search state is kept in the const plot and every transient plot is
-* destroyed once read, because vectors made after a tran land in that
-* tran's plot. The decision of the third clock is used to let the memory of
-* the operating point settle.
+* ----------------------------------------------------------------------------
+* Search plan
+* ----------------------------------------------------------------------------
+
+* decision = 0 bisects the trip point at 0.55 V held common mode, swap
+* straight and then crossed. decision = 1 bisects it straight at 0.50 and
+* 0.60 V and then times the decision 0.15 mV either side of it. Every
+* transient plot is destroyed once read, so the search state lives in the
+* const plot.
 op
 let mode_now = v(mode)
 set timing = "$&mode_now"
 destroy all
-let cmlist    = vector(3)
-let cmlist[0] = 0.55
-let cmlist[1] = 0.50
-let cmlist[2] = 0.60
-let trips     = vector(3)
-let worst     = 0
-let k = 0
-let last = 0
+
+let targets    = vector(2)
+let swaps      = vector(2)
+let trips      = vector(2)
+let kicks      = vector(2)
+let targets[0] = 0.55
+let targets[1] = 0.55
+let swaps[1]   = 1
+let runs       = 9
 if $timing > 0.5
-  let k = 1
-  let last = 2
+  let targets[0] = 0.50
+  let targets[1] = 0.60
+  let swaps[1]   = 0
+  let runs       = 11
 end
-while k <= last
-  let cm = cmlist[k]
-  alterparam vcm = $&cm
 
-  * binary search, 40 mV span, 12 steps
-  let low  = -20m
-  let high = 20m
-  let step = 0
-  while step < 12
-    let mid = (low + high)/2
-    alterparam vdif = $&mid
-    reset
-    tran 5p 5.9n
-    meas tran final  find v(cmp) at=5.85n
-    meas tran supply find v(vdd) at=1n
-    let above = final - supply/2
-    set above = "$&above"
-    destroy all
-    if $above > 0
-      let high = mid
-    else
-      let low = mid
+* The first run of each case reads the held common mode and the preamplifier
+* output at vdif = 0. Its nominal gain of 8.5 centres a 4 mV bracket on the
+* trip point, so 8 halvings leave 16 uV.
+let gain_nominal = 8.5
+let bracket      = 4m
+let worst        = 0
+let case_index   = 0
+
+while case_index < 2
+  let target  = targets[case_index]
+  let crossed = swaps[case_index]
+  let source  = target
+  let low     = 0
+  let high    = 0
+  let kick    = 0
+  let trip    = 0
+  alterparam swapped = $&crossed
+  let run = 0
+  while run < runs
+    let input = 0
+    if run > 0
+      let input = (low + high)/2
     end
-    let step = step + 1
-  end
-  let trips[k] = (low + high)/2
+    if run = 9
+      let input = trip + 0.15m
+    end
+    if run = 10
+      let input = trip - 0.15m
+    end
+    alterparam vcm  = $&source
+    alterparam vdif = $&input
+    reset
+    tran 5p 2.85n 0 25p
 
-  * delay at the trip point plus and minus 0.15 mV
-  if k > 0
-    let polarity = -1
-    while polarity < 2
-      let input = trips[k] + polarity*0.15m
-      alterparam vdif = $&input
-      reset
-      tran 2p 5.9n
-      meas tran supply find v(vdd) at=1n
-      let half  = supply/2
-      let delay = 99n
-      meas tran tclock when v(clkc)=$&half rise=3
-      if polarity > 0
-        meas tran peak max v(x1.onb) from=4.1n to=5.9n
-        if peak > half
-          meas tran tdecide when v(x1.onb)=$&half rise=1 from=4.1n
-          let delay = tdecide - tclock
-        end
-      else
-        meas tran peak max v(x1.opb) from=4.1n to=5.9n
-        if peak > half
-          meas tran tdecide when v(x1.opb)=$&half rise=1 from=4.1n
-          let delay = tdecide - tclock
-        end
+    * Held nodes and preamplifier at the comparator clock edge
+    meas tran supply find v(vdd) at=0.5n
+    let half = supply/2
+    meas tran tclock when v(clkc)=$&half rise=1
+    meas tran ttrack when v(clk)=$&half rise=2
+    let held     = v(holdp) - v(holdn)
+    let preamp   = v(xcomp.outa) - v(xcomp.outb)
+    let common   = (v(holdp) + v(holdn))/2
+    let latch    = v(xcomp.xa) - v(xcomp.xb)
+    meas tran held_clock   find held   at=tclock
+    meas tran common_clock find common at=tclock
+    meas tran preamp_clock find preamp at=tclock
+
+    * Decision: xb falls when the preamplifier's vip input is the higher
+    meas tran latch_high max latch from=tclock to=2.85n
+    meas tran latch_low  min latch from=tclock to=2.85n
+    let sign = 0
+    let delay = 99n
+    let held_decision = held_clock
+    if latch_high > half
+      let sign = 1
+      meas tran tdecide when latch=$&half rise=1 from=tclock
+      let delay = tdecide - tclock
+      let tkick = tdecide
+      if ttrack < tdecide
+        let tkick = ttrack
       end
-      set delay = "$&delay"
-      destroy all
+      meas tran held_at find held at=tkick
+      let held_decision = held_at
+    end
+    if latch_low < -half
+      let sign = -1
+      let minus_half = -half
+      meas tran tdecide when latch=$&minus_half fall=1 from=tclock
+      let delay = tdecide - tclock
+      let tkick = tdecide
+      if ttrack < tdecide
+        let tkick = ttrack
+      end
+      meas tran held_at find held at=tkick
+      let held_decision = held_at
+    end
+    let above = sign
+    if crossed > 0.5
+      let above = -sign
+    end
+    set above       = "$&above"
+    set delay       = "$&delay"
+    set held_clock  = "$&held_clock"
+    set common_now  = "$&common_clock"
+    set preamp_now  = "$&preamp_clock"
+    set kick_now    = "$&held_decision"
+    destroy all
+
+    * Bracket update in source units, the held pedestal being constant
+    let pedestal = $held_clock - input
+    if run = 0
+      let source = source + target - $common_now
+      let centre = 0 + $preamp_now / gain_nominal
+      if crossed > 0.5
+        let centre = 0 - $preamp_now / gain_nominal
+      end
+      let low  = centre - bracket/2
+      let high = centre + bracket/2
+    end
+    if run > 0 & run < 9
+      if $above > 0
+        let high = input
+      else
+        let low = input
+      end
+      let trip = (low + high)/2
+      let kick = $kick_now - $held_clock
+    end
+    if run > 8
       let input_mv = input*1000
-      echo "case cm $&cm input_mv $&input_mv delay $delay"
+      echo "case common $&target input_mv $&input_mv delay $delay"
       if $delay > worst
         let worst = $delay
       end
-      let polarity = polarity + 2
     end
+    let run = run + 1
   end
-  let k = k + 1
+  let trips[case_index] = trip + pedestal
+  let kicks[case_index] = kick
+  let case_index = case_index + 1
 end
 
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Figures
-* --------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+
+* kick_mv is the part of the held differential change that does not reverse
+* with the swap: the magnitude of the mean of the straight and crossed
+* changes, each taken in the last run of its search (at the trip point) from
+* the clkc edge to the decision, or to the next rising clk edge if the
+* decision comes later, because the held nodes track again from there.
 if $timing > 0.5
-  let trip050  = trips[1]*1000
-  let trip060  = trips[2]*1000
+  let trip050 = trips[0]*1000
+  let trip060 = trips[1]*1000
   let decision_time = worst*1e9
   echo "trip_cm050_mv = $&trip050"
   echo "trip_cm060_mv = $&trip060"
   echo "decision_ns = $&decision_time"
 else
-  let offset = trips[0]*1000
+  let offset         = trips[0]*1000
+  let offset_crossed = trips[1]*1000
+  let kick_straight  = kicks[0]*1000
+  let kick_crossed   = kicks[1]*1000
+  let kick_kept      = abs(kick_straight + kick_crossed)/2
   echo "offset_mv = $&offset"
+  echo "offset_crossed_mv = $&offset_crossed"
+  echo "kick_straight_mv = $&kick_straight"
+  echo "kick_crossed_mv = $&kick_crossed"
+  echo "kick_mv = $&kick_kept"
 end
 .endc
 
