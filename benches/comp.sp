@@ -46,7 +46,9 @@ xcomp holdp holdn clkc test swap cmp icomp vcca vdd 0 cislane_comp
 xbias vbn vb2 idac icomp vcca 0 cislane_bias
 cload cmp 0 5f
 
-.option method=gear reltol=1e-4
+* 1 Tohm from every node lets the operating point converge at slow_cold,
+* where the bias otherwise ends in NaN.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -112,7 +114,7 @@ while case_index < 2
     alterparam vcm  = $&source
     alterparam vdif = $&input
     reset
-    tran 5p 2.85n 0 25p
+    tran 5p 3.3n 0 25p
 
     * Held nodes and preamplifier at the comparator clock edge
     meas tran supply find v(vdd) at=0.5n
@@ -128,8 +130,8 @@ while case_index < 2
     meas tran preamp_clock find preamp at=tclock
 
     * Decision: xb falls when the preamplifier's vip input is the higher
-    meas tran latch_high max latch from=tclock to=2.85n
-    meas tran latch_low  min latch from=tclock to=2.85n
+    meas tran latch_high max latch from=tclock to=3.3n
+    meas tran latch_low  min latch from=tclock to=3.3n
     let sign = 0
     let delay = 99n
     let held_decision = held_clock

@@ -256,8 +256,8 @@ C {lab_pin.sym} 420 480 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 420 450 0 0 {name=l89 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPDL
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -266,10 +266,10 @@ C {lab_pin.sym} 1020 180 0 0 {name=l201 lab=delay_drive}
 C {lab_pin.sym} 980 150 0 1 {name=l202 lab=armb}
 C {lab_pin.sym} 1020 120 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 1020 150 0 0 {name=l204 lab=vdd}
-T {drives the first RC} 1060 140 0 0 0.2 0.2 {}
+T {strong, so rppd sets the delay} 1060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MNDL
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1020 450 0 0 {name=l208 lab=vss}
 T {half of PMOS} 1060 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=RDL
 w=1u
-l=11.5u
+l=23u
 m=1
 b=0
 model=rppd
@@ -291,17 +291,20 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1200 120 0 0 {name=l209 lab=delay_drive}
 C {lab_pin.sym} 1200 180 0 0 {name=l210 lab=delay}
-T {3 kohm, tracks the preamplifier load} 1260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 450 0 0 {name=CDL
-model=cap_cmim
-w=6u
-l=6u
+T {6 kohm} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=CDL
+l=2u
+w=2u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 420 0 0 {name=l211 lab=delay}
-C {lab_pin.sym} 1200 480 0 0 {name=l212 lab=vss}
-T {55 fF} 1260 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 420 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 1180 450 0 1 {name=l212 lab=delay}
+C {lab_pin.sym} 1220 480 0 0 {name=l2119 lab=vss}
+C {lab_pin.sym} 1220 450 0 0 {name=l2118 lab=vss}
+T {gate capacitor, about 45 fF} 1260 440 0 0 0.2 0.2 {}.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=MPDB
 l=0.13u
 w=2u
@@ -330,8 +333,8 @@ C {lab_pin.sym} 1420 450 0 0 {name=l220 lab=vss}
 T {half of PMOS} 1460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=MPDD
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -340,10 +343,10 @@ C {lab_pin.sym} 1620 180 0 0 {name=l221 lab=delay_buffer}
 C {lab_pin.sym} 1580 150 0 1 {name=l222 lab=delayb}
 C {lab_pin.sym} 1620 120 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 1620 150 0 0 {name=l224 lab=vdd}
-T {drives the second RC} 1660 140 0 0 0.2 0.2 {}
+T {strong, so rppd sets the delay} 1660 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 450 0 0 {name=MNDD
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -356,7 +359,7 @@ C {lab_pin.sym} 1620 450 0 0 {name=l228 lab=vss}
 T {half of PMOS} 1660 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 150 0 0 {name=RDM
 w=1u
-l=11.5u
+l=23u
 m=1
 b=0
 model=rppd
@@ -365,17 +368,20 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1800 120 0 0 {name=l229 lab=delay_buffer}
 C {lab_pin.sym} 1800 180 0 0 {name=l230 lab=delay2}
-T {3 kohm, same as RDL} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 450 0 0 {name=CDM
-model=cap_cmim
-w=6u
-l=6u
+T {6 kohm, same as RDL} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=CDM
+l=2u
+w=2u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1800 420 0 0 {name=l231 lab=delay2}
-C {lab_pin.sym} 1800 480 0 0 {name=l232 lab=vss}
-T {55 fF} 1860 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 420 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 1780 450 0 1 {name=l232 lab=delay2}
+C {lab_pin.sym} 1820 480 0 0 {name=l2319 lab=vss}
+C {lab_pin.sym} 1820 450 0 0 {name=l2318 lab=vss}
+T {gate capacitor, about 45 fF} 1860 440 0 0 0.2 0.2 {}.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=MPDC
 l=0.13u
 w=2u
@@ -428,6 +434,6 @@ C {lab_pin.sym} 2180 450 0 1 {name=l246 lab=delay2b}
 C {lab_pin.sym} 2220 480 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 2220 450 0 0 {name=l248 lab=vss}
 T {half of PMOS} 2260 440 0 0 0.2 0.2 {}
-T {Two RC stages delay both clkc edges by about 0.8 ns, so clkc is high from 0.8 ns after the sampling edge
-until 0.8 ns after the next rising clk edge. Each RC settles within its half period, so the delay does not
-depend on the previous cycle, and the rppd tracks the preamplifier load across corners.} -200 900 0 0 0.25 0.25 {}
+T {Two RC stages delay both clkc edges by 0.88 ns at tt (0.77 ns at ff, 1.01 ns at ss, 27 C), so clkc is
+high from then until the same delay after the next rising clk edge. Each RC settles within its half period,
+so the delay does not depend on the previous cycle. Gate capacitors instead of MIM keep the spread to that of rppd.} -200 900 0 0 0.25 0.25 {}
