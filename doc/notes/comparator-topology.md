@@ -1,14 +1,49 @@
-# Comparator speed and offset
+# Comparator: swapped preamplifier, StrongARM and SR latch
 
-A PMOS-input StrongARM decided in 0.82 ns at ss, 27 C, 1.2 V and 0.60 V common mode, against 0.7 ns, with an offset sigma of 5.6 mV.
-The tail step kicks the inputs up by about 0.1 V through the transmission gates, which leaves about 0.48 V of VSG on the pair, and 2.1 mV of the offset sigma came from the gates' mismatch turning that kick into a differential one.
-The regeneration kick also left about 0.5 mV behind the gate resistance at the next clock, so decisions alternated at plus and minus 0.5 mV until the reset was made faster.
+## 1 Design
 
-The first cut is a double-tail latch instead, with the latch NMOS sources gated by the first-stage outputs, because a clocked latch tail fired before the first stage had gain (16 to 30 mV sigma).
-It decides in 0.51 ns at tt and 0.81 ns at ss and 0.60 V, and its offset sigma is 3 to 4 mV over ten seeds, so rows comp_offset and comp_decision are open.
-SR latch loading that changed with its state gave hysteresis, fixed with inverters on the latch outputs.
+cislane_comp places four sg13_lv NMOS swap switches (6u/0.13u) at the held nodes, a straight pair and a crossed pair, both off in mission mode.
+Their gates are driven from VCCA through sg13_hv level shifters, so each switch measures about 110 ohm into the 150 to 170 fF of the preamplifier input, a time constant of 12 to 16 ps (.ac of the cell at tt and slow_cold, 0.50 and 0.60 V).
+A continuous PMOS-input preamplifier on VCCA follows, biased only in test mode from icomp of cislane_bias.
+Its pair is 48u/0.21u (10 um2 each) on an sg13_hv tail of 400 uA, with lv PMOS cascodes, 5 kohm rppd loads and NMOS sinks.
+A replica branch (a fifth of one side) sets the sink gates, so the output common mode equals the gate voltage of an NMOS diode, which follows the threshold of the latch input pair.
+An NMOS StrongARM latch on VDD, an SR latch and a register that takes the decision on the falling clkc edge follow.
 
-A second StrongARM attempt reached 2.9 mV of offset sigma at tt, but with 47 fF on each held node and no decision at ss below about 13 mV, so the double-tail cell was kept.
-Its limit is the swap switches: a 1u/2u transmission gate on the 1.2 V supply measures 3 to 12 kohm at 0.50 to 0.60 V, and the input pair's channel charge lifts the gates by 0.13 to 0.22 V at each clock through that resistance, which mismatch turns into offset.
-Cancel capacitors driven from the tail gate cut the switches' share from 8.1 to 2.6 mV for 12 fF a side, and switches with their gates boosted to 1.8 V cut it to 2.5 mV while the pair's own share stayed near 3.9 mV.
-Reaching 1.4 mV needs stronger swap switches (a VCCA-driven gate) together with a lower-charge input stage such as a small preamplifier, which changes the cell's interface.
+The preamplifier's figures from .ac of the cell (schematic, nominal models, held nodes driven) are given in the following table.
+
+| Figure | tt, 0.50 V | tt, 0.60 V | slow_cold, 0.50 V | slow_cold, 0.60 V |
+|---|---|---|---|---|
+| Differential gain | 8.24 | 8.81 | 8.73 | 9.01 |
+| Time constant | 164 ps | 169 ps | 158 ps | 161 ps |
+| Input capacitance per side | 168 fF | 166 fF | 147 fF | 146 fF |
+| Swap switch time constant | 12 ps | 14 ps | 12 ps | 16 ps |
+
+## 2 Timing
+
+Track is clk high and the sample is taken on the falling clk edge.
+In test mode clkgen delays both edges of the inverted clock by two rppd and gate-capacitor RC stages, so clkc is high from a fixed delay after the sampling edge until the same delay after the next rising clk edge.
+The latch decides while clkc is high, the SR latch holds the decision through the reset, and a register passes it to cmp on the falling clkc edge.
+cmp therefore changes about 2.1 ns after the sampling edge and holds for one clock period, and the controller must sample it on the second rising clk edge after the sampling edge (3 ns after it), one cycle later than the first cell.
+At ss and ff, 27 C and nominal supplies, clkc rises 1.01 ns and 0.77 ns after the sampling edge and stays high for 1.09 ns and 1.05 ns (the same transient with the clock generator's netlist before its drivers got two fingers).
+In mission mode clkc stays low and cmp holds its last value.
+The timing from a four-cycle transient of the comparator bench's circuit (schematic, nominal models) is given in the following table, all times from the sampling edge.
+
+| Corner | clkc rises | clkc falls | cmp changes | cmp holds until |
+|---|---|---|---|---|
+| tt | 0.87 ns | 1.94 ns | 2.13 ns | 4.17 ns |
+| slow_cold (ss, -20 C, 1.14 V) | 1.10 ns | 2.17 ns | not in time, a 2 mV decision takes 1.08 ns | |
+
+## 3 Power-up
+
+With VCCA up and VDD still at 0 V the level shifters' inputs are all low.
+An sg13_hv detector (vdd_low) then turns on sg13_hv pull-downs on one side of each level-shifter latch and on the swap gates and the preamplifier enable, so all of them stay low until VDD reaches about 0.8 V.
+The swap switches (XMSWSP, XMSWSN, XMSWCP and XMSWCN) see VCCA (up to 1.89 V) from gate to bulk only while they are on and their channels inverted, the same exception as the sampling switch, and the datasheet lists them with it.
+No other sg13_lv device of the cell sits across VCCA, and the startup bench's device check read at most 1.20 V on any lv device of the lane in both ramp orders at tt (run comp.startup, schematic).
+
+## 4 What failed on the way
+
+The first cell was a double-tail latch behind 1u/2u transmission gates, with 4.04 mV offset sigma at tt and no decision for 4 of 10 seeds at ss, because the gates (3 to 12 kohm at the held common mode) and the input pair's charge turned each clock into offset.
+A preamplifier with plain resistor loads could not give a gain of 8 at an output common mode of 0.7 V, and sinks at a fixed share of the current let the output common mode drift from 0.43 to 0.86 V, which put the cascode in triode (doc/notes/comparator-preamplifier-headroom.md).
+A single 0.8 ns RC delay did not settle within the 1 ns half period (doc/notes/comparator-clock-delay.md), and the first kick figure read the held nodes after the next track edge (doc/notes/comparator-kick-window.md).
+The offset sigma of the finished cell is over its 1.4 mV budget (doc/notes/comparator-offset-budget.md), and the preamplifier's input-referred noise is over its target (doc/notes/comparator-preamplifier-noise.md).
+At ss, -20 C and 1.14 V the latch input common mode falls to about 0.50 V and decisions near the trip point take up to 1 ns, so some searches at slow_cold end on an undecided run.
