@@ -40,10 +40,24 @@ An sg13_hv detector (vdd_low) then turns on sg13_hv pull-downs on one side of ea
 The swap switches (XMSWSP, XMSWSN, XMSWCP and XMSWCN) see VCCA (up to 1.89 V) from gate to bulk only while they are on and their channels inverted, the same exception as the sampling switch, and the datasheet lists them with it.
 No other sg13_lv device of the cell sits across VCCA, and the startup bench's device check read at most 1.20 V on any lv device of the lane in both ramp orders at tt (run comp.startup, schematic).
 
-## 4 What failed on the way
+## 4 Bench figures
+
+benches/comp.sp holds the comparator's inputs with the lane's own sampler and clock generator on 400 fF of cap_cmim, 20 fF of ADC load and 14 fF of wire per side, fed from 50 ohm, and biases it from cislane_bias.
+Each run starts in hold, tracks for 1 ns and samples once, and the search bisects the source difference over a 4 mV bracket centred by the preamplifier output of a first run, so 8 halvings leave 16 uV.
+The figures are defined in the following table.
+
+| Figure | Definition |
+|---|---|
+| offset_mv | Held differential voltage (holdp less holdn at the clkc edge) at the trip point, swap straight, 0.55 V held common mode |
+| offset_crossed_mv | The same with the swap crossed, in the same held-node frame, so it is near minus offset_mv |
+| kick_mv | Magnitude of the mean of the straight and crossed changes of the held differential voltage from the clkc edge to the decision, or to the next rising clk edge if that comes first, each in the last run of its search. This is the part of the kick that does not reverse with the swap |
+| decision_ns | Longest time from the clkc edge to a latch difference of half of VDD, for the trip point plus and minus 0.15 mV at 0.50 and 0.60 V held common mode |
+
+## 5 What failed on the way
 
 The first cell was a double-tail latch behind 1u/2u transmission gates, with 4.04 mV offset sigma at tt and no decision for 4 of 10 seeds at ss, because the gates (3 to 12 kohm at the held common mode) and the input pair's charge turned each clock into offset.
 A preamplifier with plain resistor loads could not give a gain of 8 at an output common mode of 0.7 V, and sinks at a fixed share of the current let the output common mode drift from 0.43 to 0.86 V, which put the cascode in triode (doc/notes/comparator-preamplifier-headroom.md).
 A single 0.8 ns RC delay did not settle within the 1 ns half period (doc/notes/comparator-clock-delay.md), and the first kick figure read the held nodes after the next track edge (doc/notes/comparator-kick-window.md).
 The offset sigma of the finished cell is over its 1.4 mV budget (doc/notes/comparator-offset-budget.md), and the preamplifier's input-referred noise is over its target (doc/notes/comparator-preamplifier-noise.md).
+At ss, 27 C and 1.2 V the decision for 0.15 mV took 0.50 to 0.56 ns in seven of nine samples, 0.79 ns in sample 3 and had no figure in sample 8 (doc/notes/comparator-bench-operating-point.md), with clkc 1.01 ns after the sampling edge (run comp.comp_slow_cold).
 At ss, -20 C and 1.14 V the latch input common mode falls to about 0.50 V and decisions near the trip point take up to 1 ns, so some searches at slow_cold end on an undecided run.
