@@ -18,19 +18,22 @@ The preamplifier's figures from .ac of the cell (schematic, nominal models, held
 | Input capacitance per side | 168 fF | 166 fF | 147 fF | 146 fF |
 | Swap switch time constant | 12 ps | 14 ps | 12 ps | 16 ps |
 
+With a differential current injected at the latch inputs and the held nodes floating on 434 fF, the reverse gain at tt is -44.5 dB to the held nodes and -43.8 dB to the pair gates at 1 GHz, and at most -36.6 dB to the pair gates up to 20 GHz.
+
 ## 2 Timing
 
 Track is clk high and the sample is taken on the falling clk edge.
 In test mode clkgen delays both edges of the inverted clock by two rppd and gate-capacitor RC stages, so clkc is high from a fixed delay after the sampling edge until the same delay after the next rising clk edge.
 The latch decides while clkc is high, the SR latch holds the decision through the reset, and a register passes it to cmp on the falling clkc edge.
 cmp therefore changes about 2.1 ns after the sampling edge and holds for one clock period, and the controller must sample it on the second rising clk edge after the sampling edge (3 ns after it), one cycle later than the first cell.
-At ss and ff, 27 C and nominal supplies, clkc rises 1.01 ns and 0.77 ns after the sampling edge and stays high for 1.09 ns and 1.05 ns (the same transient with the clock generator's netlist before its drivers got two fingers).
 In mission mode clkc stays low and cmp holds its last value.
 The timing from a four-cycle transient of the comparator bench's circuit (schematic, nominal models) is given in the following table, all times from the sampling edge.
 
 | Corner | clkc rises | clkc falls | cmp changes | cmp holds until |
 |---|---|---|---|---|
 | tt | 0.87 ns | 1.94 ns | 2.13 ns | 4.17 ns |
+| ss, 27 C, 1.2 V | 1.00 ns | 2.09 ns | 2.33 ns | 4.38 ns |
+| ff, 27 C, 1.2 V | 0.77 ns | 1.82 ns | 1.98 ns | 4.00 ns |
 | slow_cold (ss, -20 C, 1.14 V) | 1.10 ns | 2.17 ns | not in time, a 2 mV decision takes 1.08 ns | |
 
 ## 3 Power-up
