@@ -28,7 +28,7 @@ xbuf  inp inn inp inn outp outn holdp holdn vbn vb2 vcca 0 cislane_buffer
 * corner. They are read from their netlists, not judged by this bench.
 .include $ROOT/build/xschem/cislane_bias.spice
 .include $ROOT/build/xschem/cislane_trimdac.spice
-xbias vbn vb2 idac vcca 0 cislane_bias
+xbias vbn vb2 idac icomp vcca 0 cislane_bias
 vvdd  vdd   0 {vdd}
 vt5   trim5 0 {vdd}
 vt4   trim4 0 0
