@@ -63,6 +63,9 @@ tran 100p 24n
 linearize
 wrdata trace.txt v(holdp) v(holdn)
 
+* fuse.spice sets step_runs to 0 where only the fused code is read
+if step_runs > 0.5
+
 alter vt5 dc = 0
 alter vt4 dc = $&high
 alter vt3 dc = $&high
@@ -82,5 +85,7 @@ alter vt0 dc = 0
 tran 100p 10n
 linearize
 wrdata code32.txt v(holdp) v(holdn)
+
+end
 .endc
 .end

@@ -97,9 +97,11 @@ def held_mv(time, trace, cycles):
     return 1e3 * float(np.mean(at_cycles(time, trace["holdp"] - trace["holdn"], cycles)))
 
 
-def corner_figures(folder):
+def corner_figures(folder, steps=True):
     """Held offset with the trimmed code, and code 31 less code 32, from the corner deck."""
     at_corner = held_mv(*read_trace(folder / "trace.txt", CORNER_COLUMNS), CORNER_CYCLES)
+    if not steps:
+        return at_corner, None
     code31 = held_mv(*read_trace(folder / "code31.txt", CORNER_COLUMNS), CODE31_CYCLES)
     code32 = held_mv(*read_trace(folder / "code32.txt", CORNER_COLUMNS), CODE32_CYCLES)
     return at_corner, code31 - code32
@@ -192,14 +194,18 @@ def is_nominal(environment):
     return all(abs(values[name] - NOMINAL[name]) < 1e-9 for name in NOMINAL)
 
 
-def fused_code_run(folder, header, netlist, root, code):
+def fuse_lines(code, steps):
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    lines = [f".param trimmed_{bit} = {{{value} * vdd}}\n" for bit, value in enumerate(bits)]
+    return "".join(lines) + f".csparam step_runs = {int(steps)}\n"
+
+
+def fused_code_run(folder, header, netlist, root, code, steps=True):
     """Held offset with `code`, and the step at codes 31 and 32, each from its operating point."""
     prepare(folder, header, netlist, root)
-    bits = [(code >> bit) & 1 for bit in range(6)]
-    (folder / "fuse.spice").write_text(
-        "".join(f".param trimmed_{bit} = {{{value} * vdd}}\n" for bit, value in enumerate(bits)))
+    (folder / "fuse.spice").write_text(fuse_lines(code, steps))
     run_deck(folder, root / "benches" / "trim_corner.sp")
-    return corner_figures(folder)
+    return corner_figures(folder, steps)
 
 
 def main():
@@ -224,9 +230,10 @@ def main():
 
     # The fused code is read from the operating point, as after power-up in
     # mission mode, so no self-heating tail of the last code change is left.
+    at_nominal = is_nominal(os.environ)
     trimmed, trimmed_step = fused_code_run(run_folder / "trimmed", nominal, netlist, root,
-                                           figures["code"])
-    if is_nominal(os.environ):
+                                           figures["code"], steps=at_nominal)
+    if at_nominal:
         at_corner, step = trimmed, trimmed_step
     else:
         at_corner, step = fused_code_run(run_folder / "corner", header_text, netlist, root,

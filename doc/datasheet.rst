@@ -17,9 +17,11 @@ into the follower output, so the follower current stays nearly constant while
 the sampling capacitor charges (Ali et al., "A 16-bit 250-MS/s IF Sampling
 Pipelined ADC With Background Calibration", IEEE JSSC, December 2010,
 section III). A 6-bit current DAC trims the lane offset. In test mode a
-StrongARM comparator reads the held output, and a successive-approximation
-controller finds the trim code twice, with the comparator inputs crossed and
-its decision inverted the second time, and averages the two codes.
+comparator (a continuous PMOS preamplifier and an NMOS StrongARM latch) reads
+the held output, and a successive-approximation controller finds the trim code
+twice, with the comparator inputs crossed and its decision inverted the second
+time, and averages the two codes. The buffer core is drawn, and every
+simulation of the lane uses its extracted netlist.
 
 Track is clk high and hold is clk low, so the sample is taken on the falling
 edge of clk. The held sample is read 50 ps before the next rising edge.
@@ -40,9 +42,10 @@ and carries the estimated wire loads on the nets between them.
    * - cislane_buffer
      - Per side: follower Q1 as 10 separate npn13G2 units, collector resistor
        Rc (rppd, 41 ohm) with 0.9 pF of MIM decoupling, cascode injector Q2
-       (four units), replica cap_cmim Cr, sinks M1 (150 units, 2.5 mA, under
-       Q2) and M3 (30 units, 0.65 mA, at the output), sampling cap_cmim Cs
-       (400 fF)
+       (four separate units), replica Cr of eight 100 fF cap_cmim units sized
+       for the whole output node, sinks M1 (15 units of 40u/0.5u, 2.5 mA,
+       under Q2) and M3 (3 units, 0.65 mA, at the output), sampling Cs of four
+       100 fF units. Drawn, with dummies that the schematic shorts
      - VCCA
    * - cislane_sampler
      - Two bootstrapped sg13_lv NMOS switches with cross-coupled dummies, a
@@ -50,13 +53,18 @@ and carries the estimated wire loads on the nets between them.
        capacitor top plate
      - VDD
    * - cislane_clkgen
-     - Non-overlapping track phases from a cross-coupled NAND latch, and the
-       comparator clock about 200 ps after the sampling edge, gated by test
+     - Non-overlapping track phases from a cross-coupled NAND latch. In test
+       mode the comparator clock clkc is the inverted clock delayed by two
+       RC stages, so it rises 0.87 ns after the sampling edge at tt
      - VDD
    * - cislane_comp
-     - PMOS-input StrongARM comparator, transmission-gate swap switches and an
-       output SR latch
-     - VDD
+     - Straight and crossed swap switches (lv NMOS 6u/0.13u, gates driven
+       from VCCA through sg13_hv level shifters and held low until VDD is
+       present), a cascoded PMOS-input preamplifier (48u/0.21u pair, gain
+       of about 8) biased from icomp in test mode only, an NMOS StrongARM
+       latch, an SR latch and a register that passes the decision to cmp on
+       the falling edge of clkc
+     - VCCA for the swap gates and the preamplifier, VDD for the latch
    * - cislane_trimdac
      - 6-bit binary NMOS current-steering DAC, cascoded units of 1.13 times
        the idac reference (16.8 uA at tt), one bit steering its current to
@@ -64,7 +72,8 @@ and carries the estimated wire loads on the nets between them.
      - VDD, current from idac
    * - cislane_bias
      - Beta multiplier (rppd) with start-up, vbn for the sinks, vb2 for the
-       cascode bases and the 15 uA DAC reference
+       cascode bases, the 15 uA DAC reference idac and the 20 uA
+       preamplifier bias icomp
      - VCCA
 
 3 Pins
@@ -98,7 +107,10 @@ The lane pins are listed in the following table.
      - Offset code. A higher code lowers holdp less holdn by about 0.3 mV a step
    * - cmp
      - out
-     - Comparator decision, held until the next comparison
+     - Comparator decision in test mode. The decision on a sample changes cmp
+       about 2.1 ns after that sample's falling clk edge (2.3 ns at ss) and
+       holds until 4.2 ns after it, so it is read on the second rising clk
+       edge after the sample
    * - vcca, vdd, vss
      - supply
      - 1.71 to 1.89 V, 1.14 to 1.26 V, ground
@@ -146,31 +158,40 @@ the following table.
 The offset is trimmed once in production, with the inputs shorted at the
 1.4 V common mode and the clock running at 500 MHz:
 
-1. Release rst_n with fuse at any code, and assert start for one clock edge.
+1. Release rst_n with the fuses blank (code 0), and assert start for one
+   clock edge.
 2. The controller asserts test and runs the first pass with swap low. Each
-   bit's trial is read after a settling wait of 9, 7, 6, 4, 2 and 1 clock
-   cycles for bits 5 to 0, so a pass takes 29 cycles.
+   bit's decision is taken on the sample 23, 19, 13, 5, 1 and 1 ns after its
+   trial code was set, for bits 5 to 0, because the followers' self-heating
+   settles with about 9 ns after a code step, and it is read one cycle after
+   that sample. A pass takes 40 cycles.
 3. The second pass runs with swap high and the decision inverted, so the
    comparator offset enters the two pass codes with opposite sign.
 4. code is the mean of the two pass codes, rounded half up, and done is
-   asserted 59 cycles (118 ns) after start. The lane is rejected when clamp
+   asserted 80 cycles (160 ns) after start. The lane is rejected when clamp
    is high, because a pass ended at code 0 or 63.
 5. The fuses are blown to code. In mission mode trim follows fuse.
 
 A higher code steers more of the DAC current out of outp, which lowers
 holdp less holdn. The held offset with that code is the figure of rows
 offset_trimmed (27 C, nominal supplies) and offset_corner (the same code at the
-corner). The trim transient is noiseless, so the decision noise of the
-comparator and the held nodes is not part of these figures.
+corner), each read from the operating point with that code, as after
+power-up in mission mode. The trim transient is noiseless, so the decision
+noise of the comparator and the held nodes is not part of these figures. The
+preamplifier's input-referred noise from .noise is about 236 uVrms at tt,
+with about 45 uVrms more estimated for the latch, against 150 uVrms planned.
 
 5 Exceptions and estimates
 --------------------------
 
 The switch, its input device and its bottom-plate device share the boosted
 gate, whose voltage to the bulk reaches about 1.94 V at fast_hot. It exceeds
-1.65 V only while their channels are inverted, which shields the oxide. Every
-other sg13_lv voltage across gate and source, gate and drain, or drain and
-source stays under 1.65 V (rows lv_voltage and lv_voltage_startup).
+1.65 V only while their channels are inverted, which shields the oxide. The
+comparator's four swap switches (XMSWSP, XMSWSN, XMSWCP and XMSWCN) take
+their gates from VCCA in test mode, so their gate-to-bulk voltage reaches
+1.89 V, again only while their channels are inverted. Every other sg13_lv
+voltage across gate and source, gate and drain, or drain and source stays
+under 1.65 V (rows lv_voltage and lv_voltage_startup).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the output noise is an estimate from .noise with the switch held

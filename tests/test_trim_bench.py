@@ -156,3 +156,11 @@ def test_garbled_corner_settings_fail():
         trim_bench.is_nominal({"SIGNOFF_TEMP": "warm", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCCA": "1.8"})
     with pytest.raises(MeasurementError, match="missing"):
         trim_bench.is_nominal({"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"})
+
+
+def test_fuse_lines_give_each_bit_lsb_first():
+    text = trim_bench.fuse_lines(37, steps=False)
+    assert ".param trimmed_0 = {1 * vdd}" in text and ".param trimmed_1 = {0 * vdd}" in text
+    assert ".param trimmed_5 = {1 * vdd}" in text and ".param trimmed_3 = {0 * vdd}" in text
+    assert ".csparam step_runs = 0" in text
+    assert ".csparam step_runs = 1" in trim_bench.fuse_lines(37, steps=True)
