@@ -32,3 +32,5 @@ Confirmed: the error enters after the comparator clock and stays with the held n
 The decision is taken 210 ps after the sampling edge through gates of 3 to 12 kohm into about 70 fF, so the pair integrates a difference that is still being moved by that exchange.
 Not isolated: which of the gates' own mismatch, the tail's turn-on kick or the regeneration kick carries the +3.0 mV, because the first cell was replaced rather than taken apart.
 The rebuilt comparator removes all three paths together: low-resistance swap switches, a preamplifier that runs continuously in test mode so nothing switches at its gates, a cascode against the latch's kick, and a comparator clock placed after the preamplifier has settled.
+
+With the rebuilt comparator and the extracted core, the same sample 1 at tt ended at pass codes 36 and 35 and trimmed to 0.051 mV (trim bench, `signoff sim signoff/cislane.toml trim --corner tt --samples 2`, schematic cells around the extracted buffer).
