@@ -3,7 +3,8 @@
 Cislane is the sampling front end of one lane of a four-way interleaved 8-bit 2 GS/s ADC, built as a hard macro in IHP SG13G2.
 Each side has a linearized npn13G2 emitter follower that drives a 400 fF cap_cmim sampling capacitor through a bootstrapped sg13_lv NMOS switch at 500 MS/s.
 A cascode npn13G2 under each follower injects the current of a replica of the sampling load, so the follower current stays nearly constant while the capacitor charges.
-A 6-bit current DAC, a comparator and a SystemVerilog successive-approximation controller trim the lane offset in production.
+A 6-bit current DAC, a comparator (a continuous PMOS preamplifier before an NMOS StrongARM latch, with swap switches at the held nodes) and a SystemVerilog successive-approximation controller trim the lane offset in production.
+The buffer core is drawn in Magic and every lane bench simulates its extracted netlist.
 The datasheet is `doc/datasheet.rst`.
 
 ```
@@ -12,14 +13,16 @@ The datasheet is `doc/datasheet.rst`.
  inp --+-------->| Q1p follower            |--outp------>| bootstrapped    |--holdp--> ADC
        +--repp-->| Crp -> Q2p injector     |             | switch P        |
                  | M1p, M3p sinks          |<--holdp-----|                 |
-                 | Csp 400 fF              |             |                 |
+                 | Csp 4 x 100 fF          |             |                 |
  inn --+-------->| Q1n ... Csn (mirror)    |--outn------>| switch N        |--holdn--> ADC
        +--repn-->|     cislane_buffer      |<--holdn-----| cislane_sampler |
                  +-------------------------+             +-----------------+
                     ^ vbn, vb2      ^ trim current           ^ trk, trkb
  cislane_bias ------+---idac--> cislane_trimdac <--trim[5:0] |
- clk ---------------------------------------------> cislane_clkgen --> clkc
- holdp, holdn, test, swap --> cislane_comp --cmp--> cislane_trim (SystemVerilog) --trim[5:0], swap
+      |                                                      |
+      +---icomp--+    clk -----------------------> cislane_clkgen --> clkc (test mode)
+                 v
+ holdp, holdn, test, swap, clkc --> cislane_comp (VCCA, VDD) --cmp--> cislane_trim (SystemVerilog) --trim[5:0], test, swap
 ```
 
 ## Results
@@ -75,10 +78,11 @@ Two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the cells and runs the lane bench at tt, printing its figures |
-| `make test` | Netlists the cells, builds the controller and runs the tests |
+| `make sim` | Installs the Python packages, netlists the cells, draws and extracts the buffer core and runs the lane bench at tt, printing its figures |
+| `make test` | Installs the Python packages, netlists the cells, builds the controller, draws and extracts the buffer core, and runs the tests |
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`, and `.ci/run` installs the packages, runs `make test`, runs the sign-off and prints `signoff/pending`, the list of what is not met or not built yet.
+`make signoff` runs `signoff run` on each configuration in `signoff/`, and `.ci/run` installs the system packages, runs `make test`, runs the sign-off and prints `signoff/pending`, the list of what is not met or not built yet.
+`make layout` draws the buffer core into `build/layout/` and writes its extracted netlist, with parallel MOS fingers merged, into `build/extracted/`.
 `make plots` redraws the datasheet curves in `doc/figures/` from the last sign-off run.
 `make crossed` runs the track, startup, lane, dacstep and comp benches at five crossed corners that the sign-off corners do not combine (`crossed/cislane_crossed.toml`, outside CI) and writes `doc/crossed_corners.md`.
 
@@ -88,9 +92,11 @@ Two commands set up and run everything:
 |---|---|
 | `xschem/` | Leaf cells, one xschem schematic each |
 | `spice/` | The lane subcircuit with its estimated wire loads |
+| `layout/` | Scripts that draw the buffer core (KLayout PCells, then Magic) |
 | `rtl/` | The trim controller |
 | `benches/` | ngspice testbenches |
 | `cislane/` | Measurement code and bench scripts (Python) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the lane, and the drawn buffer core), the locked limits and the pending list |
+| `crossed/` | Configuration of the crossed corners, run by `make crossed` outside CI |
 | `tests/` | Tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes and figures |
