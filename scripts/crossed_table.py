@@ -3,6 +3,7 @@
 # crossed_table.py      Crossed-corner results page from signoff sim runs
 # ============================================================================
 
+import os
 import subprocess
 import sys
 import tomllib
@@ -25,10 +26,13 @@ def describe(corner):
 
 def main(samples, names):
     settings = corner_settings()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True).stdout.strip()
+    # CROSSED_COMMIT names the commit the runs were made on, where the page is
+    # written after later commits
+    commit = os.environ.get("CROSSED_COMMIT") or subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    dirty = "" if os.environ.get("CROSSED_COMMIT") else subprocess.run(
+        ["git", "status", "--porcelain", "--untracked-files=no"],
+        capture_output=True, text=True, check=True).stdout.strip()
     lines = [
         "# Cislane at crossed corners",
         "",
@@ -37,8 +41,8 @@ def main(samples, names):
         f"Every figure comes from `make crossed` on commit {commit}"
         f"{' with uncommitted changes' if dirty else ''}, which runs `signoff sim` on "
         f"`{CONFIG}` one corner at a time, once with the benches track, startup, lane and "
-        "dacstep and once with the comparator bench, with all cells simulated from their "
-        f"schematics. The comparator rows use {samples} mismatch samples per corner and "
+        "dacstep and once with the comparator bench, with the buffer core simulated from its "
+        "extracted layout and every other cell from its schematic. The comparator rows use {samples} mismatch samples per corner and "
         "describe the comparator cell of that commit. The tables are the runs' own "
         "spec/table.md, and a row that misses its limit is listed as missed. These corners "
         "are not part of the sign-off.",
