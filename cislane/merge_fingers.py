@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from cislane import netlist
 from cislane.spectrum import MeasurementError
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -26,17 +27,6 @@ def number(text):
 # ============================================================================
 # Netlist lines
 # ============================================================================
-
-def joined_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def mos_device(line):
     """Name, nodes, model and parameters of an X line of a kit MOS, else None."""
@@ -79,7 +69,7 @@ def merge(text):
     junctions are those of the layout. One device per group also draws one
     mismatch sample over the whole width, as the schematic does.
     """
-    lines = joined_lines(text)
+    lines = netlist.logical_lines(text)
     groups = {}
     order = []
     for index, line in enumerate(lines):

@@ -23,13 +23,7 @@ def held_record(path):
 
 
 def figures(record):
-    signal_bin = spectrum.alias_bin(CYCLES, POINTS)
-    return {
-        "sfdr_dbc": spectrum.sfdr_dbc(record, signal_bin),
-        "sinad_db": spectrum.sinad_db(record, signal_bin),
-        "hd3_dbc": spectrum.harmonic_dbc(record, signal_bin, 3, CYCLES),
-        "amplitude_peak_mv": 1e3 * spectrum.peak_amplitude(record, signal_bin),
-    }
+    return spectrum.held_figures(record, CYCLES)
 
 
 def main():

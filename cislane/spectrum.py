@@ -77,3 +77,15 @@ def harmonic_dbc(samples, signal_bin, order, cycles):
 def peak_amplitude(samples, signal_bin):
     """Peak amplitude of the tone in one bin; the one-sided bin power is its mean square."""
     return float(np.sqrt(2.0 * power_spectrum(samples)[signal_bin]))
+
+
+def held_figures(record, cycles):
+    """SINAD, SFDR, HD2, HD3 and the peak amplitude of a coherent record of `cycles` tone periods."""
+    signal_bin = alias_bin(cycles, len(record))
+    return {
+        "sinad_db": sinad_db(record, signal_bin),
+        "sfdr_dbc": sfdr_dbc(record, signal_bin),
+        "hd2_dbc": harmonic_dbc(record, signal_bin, 2, cycles),
+        "hd3_dbc": harmonic_dbc(record, signal_bin, 3, cycles),
+        "amplitude_peak_mv": 1e3 * peak_amplitude(record, signal_bin),
+    }
