@@ -205,7 +205,30 @@ noise_rppd).
 Every bench sets a 1 Tohm shunt from each node to ground, because the
 operating point does not converge at slow_cold without it.
 
-6 Performance
+6 Layout
+--------
+
+The buffer core cislane_buffer is drawn by ``layout/pcells.py`` (the kit's
+KLayout PCells of the MOS devices, rppd resistors and cap_cmim units) and
+``layout/cislane_buffer.tcl`` (Magic, which places the kit's npn13G2 cells and
+draws the wires), run by ``make layout``. The two sides are mirror images. Q1
+of both sides is one row of 20 units in ABBA order with a dummy at each end,
+Cs (four units a side) and Cr (eight units a side) form one common-centroid
+array of 100 fF units inside a ring of 26 dummies, and the wires from Cr to
+the Q2 emitters and from Cs to the hold nodes are mirrored between the sides.
+M1 units of the two sides alternate in three rows, and the M3 pair sits side
+by side in the middle column of each row. The configuration
+``signoff/cislane_buffer.toml`` checks DRC and LVS with the kit's decks and
+simulates the core alone at the five corners (row buffer_sfdr). Every bench of
+the lane simulates the extracted core with its capacitances, with the parallel
+fingers of each MOS merged into one device.
+
+.. figure:: figures/buffer_layout.png
+
+   cislane_buffer as drawn. The capacitor array is at the top, the Q1 row and
+   the Q2 row below it, and the sink rows at the bottom.
+
+7 Performance
 -------------
 
 The results of every row, with the run that made them, are tabled in the
@@ -224,7 +247,7 @@ schematic, drawn by ``scripts/plots.py`` (``make plots``).
    (track bench). The -3 dB bandwidth is 3.47 GHz at slow_hot and 5.55 GHz at
    fast_cold.
 
-7 Open items
+8 Open items
 ------------
 
 The trim does not yet reach its limits. The comparator's error in test mode
