@@ -15,6 +15,7 @@ About 3.3 mV of that reverses with the swap and is cancelled by the averaging, b
 At tt the same sample shows the same pattern at a third of the size (about 0.85 mV that does not reverse), and the other nine samples at ff end within 0.39 mV, so the part that does not reverse grows with this sample's comparator offset and with the fast corner.
 Row comp_kick (at most 0.1 mV) is met at tt in all ten samples, so the kick that the comparator bench measures after the clock is not the cause, and the self-heating tail at the reads (0.073 mV at tt) is too small.
 
-Not found yet. The comparator bench prints the offset straight and crossed only at tt, where the sum for sample 6 was not read out, and the preamplifier's gain falls to 7.6 at ff and 0.50 V common mode (doc/notes/comparator-topology.md).
-The next step is the comparator bench at ff, 27 C for sample 6, straight and crossed, which was not run.
+Not found yet. In the comparator bench at tt every sample's straight and crossed offsets reverse within 0.12 mV, but that bench's netlist holds other devices than the lane, so its sample 6 draws other mismatch than the trim bench's sample 6 and the two can't be compared sample by sample.
+The preamplifier's gain falls to 7.6 at ff and 0.50 V common mode (doc/notes/comparator-topology.md), which leaves more of the latch's share in the decision.
+The next step is a per-decision record of this sample's search at ff, as was made for the first comparator (doc/notes/comparator-trim-error.md), which was not run.
 Rows offset_trimmed and offset_corner stay open with these figures.
