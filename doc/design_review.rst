@@ -190,8 +190,9 @@ their covering files are given in the following table.
 2 Status
 --------
 
-The sign-off run of commit 415ea7f (schematic) gave the following status for
-the tests of each finding.
+The clean-clone sign-off run of commit 9ba2462 (buffer core extracted, other
+cells from their schematics) gave the following status for the tests of each
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -199,18 +200,19 @@ the tests of each finding.
    * - Case
      - Status
    * - D1
-     - Open. The comparator offset sigma is 4.0 mV against 1.4 mV, and sample
-       10 clamps at every corner.
+     - Open. The rebuilt comparator's offset sigma is 2.13 mV against 1.4 mV,
+       but no pass clamps in any sample at any corner.
    * - D2
-     - Reported: pre-trim sigma 2.14 mV at tt over 10 seeds.
+     - Reported: pre-trim sigma 2.39 mV at tt over 10 seeds.
    * - D3
-     - Open. The step across the major carry is 0.07 to 0.61 mV, and 0.13 mV
-       of self-heating tail is left at the MSB's wait. The controller now waits
-       9, 7, 6, 4, 2 and 1 cycles for bits 5 to 0.
+     - Partly met. The settling at the controller's waits is 0.073 mV at tt,
+       and the averaged code is rounded. The step across the major carry
+       spreads from 0.196 to 0.570 mV over the corners, all slow_hot samples
+       over 0.4 mV, because the unit current does not follow the follower
+       current.
    * - D4
-     - Open. The PMOS-input StrongARM did not decide at ss within 0.7 ns with
-       at most 40 fF on each held node, so the cell is a double-tail latch,
-       which decides in 0.78 to 0.91 ns and misses 4 of 10 seeds.
+     - Open. The rebuilt comparator decides in 0.50 to 0.79 ns at ss, 27 C,
+       1.2 V, and sample 8 has no operating point in that bench.
    * - D5
      - Met: 1.61 V in the lane (fast_cold), 1.26 V at power-up.
    * - D6
@@ -219,10 +221,45 @@ the tests of each finding.
    * - D7
      - Not built (model).
    * - D8
-     - Open. The run took 338 CPU minutes of bench time (44 minutes on 8
-       cores) against 240, 297 of them in the trim bench.
+     - Open. Row cpu_budget in ``signoff/pending`` gives the run time.
    * - D9
-     - Met: 12.5 dB at tt, with -90.2 dBc joined.
+     - Replaced by R10. The replica bench resolves the figure, and with the
+       replica sized for the whole output node it reads -20.0 dB.
    * - S1
-     - Met: 0.22 to 0.69 us over both orders and the fast ramp at every
+     - Met: 0.61 to 1.07 us over both orders and the fast ramp at every
        corner.
+   * - R1
+     - Partly met. The first comparator's error is recorded decision by
+       decision, and the rebuilt comparator trims the same sample to 0.05 mV.
+       48 of 50 samples trim to 0.91 mV or less, but sample 6 ends at 2.29 mV
+       at the ff corners (``doc/notes/trim-ff-sample-6.md``). comp_kick is
+       met (at most 0.0071 mV).
+   * - R2
+     - Met: the comparator bench holds its inputs with the lane's sampler and
+       clock generator on floating held nodes.
+   * - R3
+     - Met: row lv_voltage_startup at 1.26 V in both ramp orders with the new
+       comparator.
+   * - R4
+     - Met in the design: clkc comes 0.77 to 1.01 ns after the sampling edge
+       at 27 C, and cmp is read one cycle later.
+   * - R5
+     - Open. Row cpu_budget in ``signoff/pending``.
+   * - R6
+     - Met: bench buffer biases the core from cislane_bias and draws the
+       DAC's current (row buffer_sfdr).
+   * - R7
+     - Partly met. The step is read from each code's operating point, the
+       search starts from blank fuses and row dac_settling is met. Row
+       trim_step is open over the corners (D3).
+   * - R8
+     - Met: amplitude_peak_mv, a known-answer test against the RMS value, and
+       each cell described as built.
+   * - R9
+     - Met: ``make test`` installs ``requirements.txt``.
+   * - R10
+     - Met as asked, with a finding against its premise. Cr is eight 100 fF
+       units and cancels the swing (0.10 mA joined against 0.92 mA open at
+       tt), but the follower's HD3 is worse joined than open. The likely cause,
+       not yet confirmed by a run, is the doubled replica current modulating
+       the emitter resistance of Q2 (``doc/notes/replica-sizing.md``).

@@ -27,26 +27,28 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/cislane.toml` of `.ci/run` on a clean clone of commit 415ea7f, with all cells simulated from their schematics (no layout is drawn yet) and the trim controller in `d_cosim`.
-The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each corner.
-No figure comes from a model or an extracted layout.
+Every figure below comes from the `.ci/run` of a clean clone of commit 9ba2462 with an empty HOME, which ran `signoff run` on both configurations.
+In `signoff/cislane.toml` the buffer core is simulated from its extracted layout (Magic's capacitances, parallel MOS fingers merged), every other cell from its schematic, and the trim controller in `d_cosim`.
+The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each of their corners.
+No figure comes from a model. The specification's rows are given in the following table.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical (SINAD at tt) | at least 44 dB | 68.7 dB | met |
-| function (SINAD, every corner) | at least 44 dB | 65.0 dB (slow_hot) to 68.7 dB | met |
-| sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 70.9 dBc | met |
-| sfdr (every corner) | at least 50 dBc, extracted | 65.4 dBc (slow_hot) to 70.9 dBc | met on the schematic, core not drawn |
-| vce (largest npn13G2 VCE) | at most 1.5 V | 1.44 V (fast_cold) | met |
-| power (tt) | at most 18 mW | 13.5 mW | met |
-| bandwidth (switch on) | at least 1.6 GHz, extracted | 3.47 GHz (slow_hot) to 5.55 GHz | met on the schematic, core not drawn |
-| noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 150 to 194 uVrms (fast_hot) | met |
+| function_typical (SINAD at tt) | at least 44 dB | 65.8 dB | met |
+| function (SINAD, every corner) | at least 44 dB | 60.8 dB (slow_cold) to 66.6 dB | met |
+| sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 66.6 dBc | met |
+| sfdr (every corner, extracted) | at least 50 dBc | 61.1 dBc (slow_cold) to 67.2 dBc | met |
+| vce (largest npn13G2 VCE) | at most 1.5 V | 1.43 V (fast_cold) | met |
+| power (tt) | at most 18 mW | 13.7 mW | met |
+| bandwidth (switch on, extracted) | at least 1.6 GHz | 2.37 GHz (slow_hot) to 3.27 GHz | met |
+| noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 143 to 181 uVrms (fast_hot) | met |
 | stability (peaking) | at most 1 dB | 0 dB | met |
-| startup (either ramp order) | at most 2 us | 0.22 to 0.69 us (slow_cold) | met |
-| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.12 to 4.29 mV, 37 of 50 samples over | not met |
-| offset_corner (same code at the corner) | at most 2.5 mV | 0.003 to 5.40 mV, 15 of 50 samples over | not met |
-| offset_pretrim_sigma (reported) | none | 2.14 mV at tt | reported |
-| replica_hd3 (stretch) | at least 10 dB | 12.5 dB (-90.2 dBc joined) | met |
+| startup (either ramp order) | at most 2 us | 0.61 to 1.07 us (slow_cold) | met |
+| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.018 to 2.29 mV, sample 6 at fast_cold and fast_hot over | not met |
+| offset_corner (same code at the corner) | at most 2.5 mV | 0.0004 to 2.73 mV, sample 6 at fast_hot over | not met |
+| offset_pretrim_sigma (reported) | none | 2.39 mV at tt | reported |
+| buffer_sfdr (core alone, `signoff/cislane_buffer.toml`) | at least 50 dBc | 64.1 dBc (slow_hot) to 75.4 dBc | met, core alone from its extraction |
+| replica_hd3 (stretch) | at least 10 dB | -20.0 dB (-71.0 dBc joined, -91.1 dBc open) | missed (stretch) |
 | model_sfdr, interleave_spur, model_error_db | | model not built | open |
 | logic_bench, logic_reset, flow_violations, flow_slack | | not built | open |
 
@@ -55,19 +57,22 @@ The project's own rows from the same run are given in the following table.
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | lv_voltage (sampler, mission mode) | at most 1.65 V | 1.61 V (fast_cold) | met |
-| lv_voltage_startup (whole lane, power-up) | at most 1.65 V | 1.26 V | met |
+| lv_voltage_startup (whole lane, power-up) | at most 1.65 V | 1.26 V (fast_cold) | met |
 | startup_release (start-up branch at the end) | at most 1% | 1.1e-5 % | met |
-| startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.63 to 4.83 mA | met |
+| startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.67 to 4.88 mA | met |
 | noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.002% | met |
 | noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.000 | met |
-| trim_clamp | 0 | 1 in sample 10 at every corner | not met |
-| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.07 to 0.61 mV | not met |
-| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 4.04 mV | not met |
-| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.78 ns, 4 of 10 seeds undecided | not met |
-| dac_settling (at the controller's wait) | at most 0.075 mV | 0.13 mV | not met |
+| trim_clamp | 0 | 0 in every sample | met |
+| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.196 to 0.570 mV, 12 of 50 outside (every slow_hot sample) | not met |
+| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 2.13 mV | not met |
+| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.50 to 0.79 ns, no figure for sample 8 (operating point) | not met |
+| comp_kick (part of the kick that does not reverse, tt) | at most 0.1 mV | 0.00005 to 0.0071 mV | met |
+| dac_settling (at the controller's wait, tt) | at most 0.075 mV | 0.073 mV | met |
 
+All of the lane's figures come from the schematic cells around the extracted buffer core.
 What is not met or not built yet stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far.
-The run took 44 minutes on 8 cores and 338 CPU minutes of bench time, 297 of them in the trim bench.
+The buffer core's configuration passed DRC, LVS and its row in the same run, and its planted layout fault (a replica unit wired to the other side) failed LVS, but the fault's build step rebuilt the extracted netlist as well, which stopped on the faulty layout and counted as no catch. The build step now rebuilds the layout alone, and `signoff run signoff/cislane_buffer.toml --only faults` then caught the fault.
+The lane's configuration took 60 minutes on 8 cores and the whole `.ci/run` 63 minutes, against a budget of 60 and an aim of 30, with 459 CPU minutes of bench time, 382 of them in the 50 trim samples (7.6 CPU minutes a sample).
 
 ## Use
 

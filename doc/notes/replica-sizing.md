@@ -34,8 +34,8 @@ The replica bench itself printed the same figures on the schematic (build/signof
 Its figure counts the whole collector terminal current, including the displacement current of Cbc and Ccs, which the device probes leave out, so the two methods differ by about 0.01 mA.
 
 The replica now cancels the follower's current swing, but the follower's HD3 no longer improves when it is joined, and the stretch row replica_hd3 (at least 10 dB) is missed.
-The replica current of about 0.8 mA peak runs through the emitter of Q2, whose 2.5 mA bias gives it a strongly modulated emitter resistance.
-The distortion of the Q2 emitter voltage is driven through Cr back into the input node, which is fed from 50 ohm, and it replaces the VBE distortion that the replica removes.
+The likely cause, not confirmed by a run, is that the replica current of about 0.8 mA peak runs through the emitter of Q2, whose 2.5 mA bias then gives it a strongly modulated emitter resistance.
+The distortion of the Q2 emitter voltage would be driven through Cr back into the input node, which is fed from 50 ohm, and replace the VBE distortion that the replica removes.
 A lower impedance at the Q2 emitter (more M1 current) would be the next step.
 
 ## 3 Lane and track benches at tt
@@ -68,3 +68,8 @@ The following table gives the benches with the extracted core of the final layou
 | Bandwidth at tt and at slow_hot | 2.94 GHz and 2.42 GHz |
 
 The layout adds about 60 fF of wiring to each output, so eight units now cover about 88% of the output node, and nine would be needed to null the swing on the extracted core.
+
+## 5 Sign-off run
+
+In the clean-clone sign-off run of commit 9ba2462 (merged-finger extraction, rebuilt comparator and trim DAC) the replica bench at tt gave -71.0 dBc joined and -91.1 dBc open, so the replica now costs 20.0 dB of the follower's HD3, with a collector swing of 0.102 mA joined against 0.915 mA open.
+The held-sample SFDR of the lane at tt in the same run is 66.6 dBc, set by the sampler rather than the follower.
