@@ -232,28 +232,33 @@ fingers of each MOS merged into one device.
 -------------
 
 The results of every row, with the run that made them, are tabled in the
-README. Both curves below are from the sign-off run of commit 390ff8c on the
-schematic, drawn by ``scripts/plots.py`` (``make plots``).
+README. Both curves below are from the clean-clone sign-off run of commit
+9ba2462, with the buffer core from its extracted layout and every other cell
+from its schematic, drawn by ``scripts/plots.py`` (``make plots``).
 
 .. figure:: figures/lane_spectrum_tt.png
 
    Spectrum of 64 held samples at tt for a 960.9375 MHz input of 0.8 Vppd
    (lane bench). The fundamental folds to bin 5, and the largest spur is the
-   third harmonic at -70.9 dBc.
+   third harmonic at -66.6 dBc.
 
 .. figure:: figures/track_response.png
 
    Response from the 50 ohm source to the held nodes with the switch held on
-   (track bench). The -3 dB bandwidth is 3.47 GHz at slow_hot and 5.55 GHz at
+   (track bench). The -3 dB bandwidth is 2.37 GHz at slow_hot and 3.27 GHz at
    fast_cold.
 
 8 Open items
 ------------
 
-The trim does not yet reach its limits. The comparator's error in test mode
-stays with the held nodes, so the two passes do not cancel it, and trimmed
-offsets reach 4.3 mV. The comparator is a double-tail latch, not a StrongARM,
-and its offset sigma is 4.0 mV. The buffer core is not drawn, so no figure is
-from an extracted layout. The Python model, the controller's self-checking
-bench, reset test and flow are not built. ``signoff/pending`` lists each item
-with its figure.
+The trim reaches 0.91 mV or less in 48 of the 50 samples, but one sample ends
+at 2.29 mV when searched at the fast process corner, because part of its
+comparator error does not reverse with the swap there, and the same code
+leaves 2.73 mV at fast_hot. The comparator's offset sigma is 2.13 mV against
+1.4 mV, and its decision at ss, 27 C, 1.2 V takes up to 0.79 ns against
+0.7 ns. The trim step follows the corner, from 0.20 mV at fast_cold to
+0.57 mV at slow_hot, against 0.2 to 0.4 mV. With the replica sized for the
+whole output node the follower's HD3 is 20 dB worse with the replica joined
+than open (stretch row replica_hd3). The Python model, the controller's
+self-checking bench, reset test and flow are not built. ``signoff/pending``
+lists each item with its figure.
