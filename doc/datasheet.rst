@@ -256,8 +256,9 @@ at 2.29 mV when searched at the fast process corner, because part of its
 comparator error does not reverse with the swap there, and the same code
 leaves 2.73 mV at fast_hot. The comparator's offset sigma is 2.13 mV against
 1.4 mV, and its decision at ss, 27 C, 1.2 V takes up to 0.79 ns against
-0.7 ns. The trim step follows the corner, from 0.20 mV at fast_cold to
-0.57 mV at slow_hot, against 0.2 to 0.4 mV. With the replica sized for the
+0.7 ns. The trim step follows the corner, from about 0.22 mV at fast_cold to
+0.57 mV at slow_hot, against 0.2 to 0.4 mV, and one slow_cold sample reads
+0.196 mV. With the replica sized for the
 whole output node the follower's HD3 is 20 dB worse with the replica joined
 than open (stretch row replica_hd3). The Python model, the controller's
 self-checking bench, reset test and flow are not built. ``signoff/pending``
