@@ -61,9 +61,11 @@ and carries the estimated wire loads on the nets between them.
      - Straight and crossed swap switches (lv NMOS 6u/0.13u, gates driven
        from VCCA through sg13_hv level shifters and held low until VDD is
        present), a cascoded PMOS-input preamplifier (48u/0.21u pair, gain
-       of about 8) biased from icomp in test mode only, an NMOS StrongARM
-       latch, an SR latch and a register that passes the decision to cmp on
-       the falling edge of clkc
+       of about 8) whose 400 uA tail is switched on in test mode only, an
+       NMOS StrongARM latch, an SR latch and a register that passes the
+       decision to cmp on the falling edge of clkc. The preamplifier's
+       references and output sink gates stay biased from icomp in mission
+       mode (240 uA from VCCA), so they are settled at the first decision
      - VCCA for the swap gates and the preamplifier, VDD for the latch
    * - cislane_trimdac
      - 6-bit binary NMOS current-steering DAC, cascoded units of 1.13 times

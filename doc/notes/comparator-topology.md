@@ -4,9 +4,9 @@
 
 cislane_comp places four sg13_lv NMOS swap switches (6u/0.13u) at the held nodes, a straight pair and a crossed pair, both off in mission mode.
 Their gates are driven from VCCA through sg13_hv level shifters, so each switch measures about 110 ohm into the 150 to 170 fF of the preamplifier input, a time constant of 12 to 16 ps (.ac of the cell at tt and slow_cold, 0.50 and 0.60 V).
-A continuous PMOS-input preamplifier on VCCA follows, biased only in test mode from icomp of cislane_bias.
+A continuous PMOS-input preamplifier on VCCA follows, biased from icomp of cislane_bias, whose tail is switched on in test mode only (doc/notes/trim-ff-sample-6.md).
 Its pair is 48u/0.21u (10 um2 each) on an sg13_hv tail of 400 uA, with lv PMOS cascodes, 5 kohm rppd loads and NMOS sinks.
-A replica branch (a fifth of one side) sets the sink gates, so the output common mode equals the gate voltage of an NMOS diode, which follows the threshold of the latch input pair.
+A replica branch (one side's current into one load and one sink) sets the sink gates, so the output common mode equals the gate voltage of an NMOS diode, which follows the threshold of the latch input pair.
 An NMOS StrongARM latch on VDD, an SR latch and a register that takes the decision on the falling clkc edge follow.
 
 The preamplifier's figures from .ac of the cell (schematic, nominal models, held nodes driven) are given in the following table.
