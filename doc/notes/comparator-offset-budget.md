@@ -6,3 +6,6 @@ The preamplifier output at each trip point splits the offset into the latch's pa
 The preamplifier's part is larger than the 0.98 mV that the plan gives a 10 um2 PMOS pair, because the kit also draws 2 nm of L for each MOS instance (about 0.4 mV for each 48u/0.21u input device) and 0.48% for each 1u/19u rppd load (40 resistors in one operating point), which is 0.49 mV at the input.
 Wider load resistors, a larger latch and a larger pair each add capacitance at the preamplifier output or input, which slows the 165 ps time constant that the clock window depends on (doc/notes/comparator-clock-delay.md), so row comp_offset stays open.
 Doubling the latch's regeneration devices (4u/0.2u) moved sample 1 only from 3.81 to 3.62 mV.
+
+After the preamplifier's bias change of doc/notes/trim-ff-sample-6.md the same bench (run lead.comp10, schematic) gave 1.66 mV sigma over the 10 samples (-1.75 to +2.71 mV).
+The offset budget of the cell is unchanged, and the new figure comes from new mismatch draws of the same seeds, because the cell now holds other devices.
