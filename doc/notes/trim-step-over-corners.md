@@ -1,7 +1,8 @@
 # Trim step over the corners
 
 Row trim_step bounds the held step across the major carry (code 31 less code 32) to 0.2 to 0.4 mV at every corner.
-The row is still missed at slow_hot without mismatch, and no change to the design has been made for it.
+Since commit COMMIT the DAC reference is a voltage over a kit resistor (section 6), and the step is within the row at the five corners without mismatch.
+Sections 1 to 5 describe the design before that commit.
 
 ## 1. Step without mismatch
 
@@ -64,10 +65,90 @@ The following table gives the steps of that trial relative to its tt figure, fro
 | fast_cold | no operating point | |
 | fast_hot  | 0.491 mV | 0.91 |
 
-The shape fits the row from tt to slow_hot, but the lane found no operating point at fast_cold with this reference, and its start-up, range, settling and linearity were not checked, so the trial is not in the design.
+The shape fits the row from tt to slow_hot, but the lane found no operating point at fast_cold with this reference, and its start-up, range, settling and linearity were not checked, so the trial was not taken into the design as it stood.
 
 ## 5. Mismatch at slow_cold
 
 At slow_cold the unit sources run at 0.117 V of VDS against a VDSsat of 0.159 V (0.241 V against 0.247 V at slow_hot), because the drop across R1 follows the low reference current there.
 That puts the cascodes' VT draw back into the unit current at the slow corners, as described in doc/notes/trim-dac-saturation.md, and is the likely cause of the wide slow_cold spread of the sign-off run (0.196 to 0.455 mV).
 The mismatch samples were not rerun.
+
+## 6. Reference in the design
+
+In cislane_bias the DAC reference is now the current (V less VGS)/Rref, where V is a PTAT drop over a diode-connected npn13G2 and VGS that of an lv NMOS follower.
+The VGS of the follower falls at the fast process corner and rises at the slow one, which adds to the spread of Rref the process shape that the step needs, and the current falls slightly with temperature.
+The following table gives the devices.
+
+| Device | Type         | Size                  | Role                                         |
+|--------|--------------|-----------------------|----------------------------------------------|
+| MPvref | sg13_hv_pmos | 5u/2u, m=1, on pgate  | 5 uA at tt into the local diode              |
+| Rvref  | rppd         | 0.5u/78u              | same PTAT drop as Rvb2                       |
+| Qvref  | npn13G2      | Nx=1, diode           | local VBE, keeps the buffer's vb2 node apart |
+| MNref  | sg13_lv_nmos | 4u/0.5u               | follower, gate on vref                       |
+| Rref   | rppd         | 0.5u/70u              | about 36 kohm, 13.6 uA at tt                 |
+| MPref  | sg13_hv_pmos | 5u/2u, m=3, diode     | takes the follower current                   |
+| MPdac  | sg13_hv_pmos | 5u/2u, m=3, on pref   | 1:1 copy into idac                           |
+
+The DAC's unit is 1.13 times idac as before, and R1 in cislane_trimdac stays at 0.5u/50u (section 8).
+
+## 7. Step and operating points with the new reference
+
+The corner deck benches/trim_corner.sp was run by hand at commit COMMIT, one ngspice run a folder in /tmp/dacref/r50_CORNER, with the fused code 32, no mismatch, the extracted buffer and the other cells from their schematics.
+The following table gives the step, with the design before the change beside it.
+
+| Corner    | Step, COMMIT | Step, e2ac1b2 |
+|-----------|--------------|---------------|
+| tt        | 0.289 mV     | 0.312 mV      |
+| slow_cold | 0.341 mV     | 0.336 mV      |
+| slow_hot  | 0.395 mV     | 0.541 mV      |
+| fast_cold | 0.248 mV     | 0.228 mV      |
+| fast_hot  | 0.275 mV     | 0.361 mV      |
+
+The spread from fast_cold to slow_hot is 1.59, and slow_hot is left with 0.005 mV to the row's limit, so mismatch samples there are likely to miss it.
+The unit sources below saturation at slow_hot add about 9% to that step (0.362 mV with them saturated, section 8).
+The step at tt is set below 0.30 mV to centre the corners on the geometric mean of the row's limits (0.283 mV).
+
+Operating points of the lane at code 31 (clock held high, .option rshunt=1e10 gmin=1e-11, extracted buffer, scratch folder /tmp/dacref/v4) give the figures in the following table.
+VDSsat is the PSP vdss of one device, for a unit source of bit 5 and a cascode of bit 4.
+
+| Corner    | Iu      | idac    | Source VDS / VDSsat | Cascode VDS / VDSsat | vcca current |
+|-----------|---------|---------|---------------------|----------------------|--------------|
+| tt        | 15.4 uA | 13.6 uA | 0.170 / 0.190 V     | 0.290 / 0.186 V      | 6.98 mA      |
+| slow_cold | 12.8 uA | 11.5 uA | 0.121 / 0.159 V     | 0.263 / 0.160 V      | 5.04 mA      |
+| slow_hot  | 12.4 uA | 11.1 uA | 0.147 / 0.229 V     | 0.288 / 0.201 V      | 6.47 mA      |
+| fast_cold | 19.0 uA | 16.8 uA | 0.206 / 0.172 V     | 0.261 / 0.184 V      | 7.76 mA      |
+| fast_hot  | 18.4 uA | 16.1 uA | 0.231 / 0.245 V     | 0.306 / 0.225 V      | 10.41 mA     |
+
+The unit sources are still below saturation at the slow corners and at fast_hot, see section 8.
+
+## 8. R1 against the lane's linearity
+
+R1 at 0.5u/70u put the unit sources in saturation at every corner (0.219 / 0.156 V at slow_cold, 0.235 / 0.222 V at slow_hot), and gave steps of 0.285, 0.324, 0.362, 0.247 and 0.271 mV (tt, slow_cold, slow_hot, fast_cold, fast_hot, corner deck by hand, /tmp/dacref/ref_CORNER).
+It also took the headroom from the cascodes, which then ran below their VDSsat at every corner (0.182 / 0.193 V at tt), and the lane bench at tt lost 3.6 dB of SFDR.
+The following table gives the lane bench at tt (schematic cells, extracted buffer).
+
+| Design                          | SFDR      | SINAD   | Power    | Run folder                                  |
+|---------------------------------|-----------|---------|----------|---------------------------------------------|
+| before the change (62cb443)     | 66.6 dBc  | 65.8 dB | 13.71 mW | scratch worktree, dacref.lanebase           |
+| new reference, R1 0.5u/70u      | 63.0 dBc  | 62.7 dB | 13.59 mW | build/signoff/dacref.lane                   |
+| new reference, R1 0.5u/50u      | 68.6 dBc  | 67.2 dB | 13.58 mW | scratch worktree, dacref.laner50            |
+
+R1 therefore stays at 0.5u/50u.
+Saturating the sources without starving the cascodes needs more headroom at the DAC outputs (a smaller drop across the output switches or a higher outp), which was not tried.
+
+## 9. Other rows with the new reference
+
+The following table gives the other benches run with signoff sim (schematic cells, extracted buffer, no mismatch unless stated).
+The dacstep, startup and trim runs were made with R1 at 0.5u/70u and were not repeated with 0.5u/50u.
+
+| Bench   | Corner              | Figure                                              | Run folder                   |
+|---------|---------------------|-----------------------------------------------------|------------------------------|
+| dacstep | tt                  | dac_settling 0.0678 mV (0.0734 mV before)           | build/signoff/dacref.dacstep |
+| startup | tt                  | met for both supply orders, 0.716 us, 3.44 mA       | build/signoff/dacref.startup |
+| trim    | slow_hot, 2 samples | step 0.356 and 0.366 mV, clamp 0 in both            | build/signoff/dacref.trim    |
+
+In the trim run the codes were 35 and 39, the trimmed offsets 0.366 and 0.015 mV, and the offsets at slow_hot 0.647 and 0.302 mV.
+The full range is 63 units, so the trim spans about +-9 mV at tt as before.
+The trim bench was not run at the other corners, and no corner was run with 10 samples.
+
+The lane's operating point converges at every corner with Rref at 0.5u/70u, but not for every nearby value (doc/notes/dac-reference-operating-point.md), so a mismatch sample can still end without one.
