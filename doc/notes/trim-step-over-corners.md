@@ -1,7 +1,7 @@
 # Trim step over the corners
 
 Row trim_step bounds the held step across the major carry (code 31 less code 32) to 0.2 to 0.4 mV at every corner.
-Since commit COMMIT the DAC reference is a voltage over a kit resistor (section 6), and the step is within the row at the five corners without mismatch.
+Since commit 5dcf151 the DAC reference is a voltage over a kit resistor (section 6), and the step is within the row at the five corners without mismatch.
 Sections 1 to 5 describe the design before that commit.
 
 ## 1. Step without mismatch
@@ -93,10 +93,10 @@ The DAC's unit is 1.13 times idac as before, and R1 in cislane_trimdac stays at 
 
 ## 7. Step and operating points with the new reference
 
-The corner deck benches/trim_corner.sp was run by hand at commit COMMIT, one ngspice run a folder in /tmp/dacref/r50_CORNER, with the fused code 32, no mismatch, the extracted buffer and the other cells from their schematics.
+The corner deck benches/trim_corner.sp was run by hand at commit 5dcf151, one ngspice run a folder in /tmp/dacref/r50_CORNER, with the fused code 32, no mismatch, the extracted buffer and the other cells from their schematics.
 The following table gives the step, with the design before the change beside it.
 
-| Corner    | Step, COMMIT | Step, e2ac1b2 |
+| Corner    | Step, 5dcf151 | Step, e2ac1b2 |
 |-----------|--------------|---------------|
 | tt        | 0.289 mV     | 0.312 mV      |
 | slow_cold | 0.341 mV     | 0.336 mV      |
