@@ -118,10 +118,10 @@ T {1.35 pF, returns Q2 base signal
 current} 4160 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 0 0 0 {name=MPdac l=2u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l157 sig_type=std_logic lab=vcca}
-C {devices/lab_pin.sym} 4780 0 0 0 {name=l158 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l158 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 4820 30 0 0 {name=l159 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 4820 0 0 0 {name=l160 sig_type=std_logic lab=vcca}
-T {1:1 copy of MPref into the DAC diode} 4760 55 0 0 0.2 0.2 {}
+T {3 units, 15 uA into the DAC diode} 4760 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5400 300 0 0 {name=MNcomp l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5420 270 0 0 {name=l161 sig_type=std_logic lab=icomp}
 C {devices/lab_pin.sym} 5380 300 0 0 {name=l162 sig_type=std_logic lab=ngate}
@@ -129,37 +129,3 @@ C {devices/lab_pin.sym} 5420 330 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5420 300 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {copy of MN1, sinks 20 uA from the
 preamplifier only in test mode} 5360 355 0 0 0.2 0.2 {}
-T {DAC reference
-------------------------} 5950 -250 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 0 0 0 {name=MPref l=2u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 6020 -30 0 0 {name=l165 sig_type=std_logic lab=vcca}
-C {devices/lab_pin.sym} 5980 0 0 0 {name=l166 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 6020 30 0 0 {name=l167 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 6020 0 0 0 {name=l168 sig_type=std_logic lab=vcca}
-T {diode, same units as MPdac} 5960 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 300 0 0 {name=MNref l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 6020 270 0 0 {name=l169 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 5980 300 0 0 {name=l170 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 6020 330 0 0 {name=l171 sig_type=std_logic lab=rref}
-C {devices/lab_pin.sym} 6020 300 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {follower, its VGS gives the process shape} 5960 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6030 550 0 0 {name=Rref w=0.5u l=70u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {devices/lab_pin.sym} 6030 520 0 0 {name=l173 sig_type=std_logic lab=rref}
-C {devices/lab_pin.sym} 6030 580 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {about 36 kohm, 13.6 uA at tt} 5990 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6600 0 0 0 {name=MPvref l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 6620 -30 0 0 {name=l175 sig_type=std_logic lab=vcca}
-C {devices/lab_pin.sym} 6580 0 0 0 {name=l176 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 6620 30 0 0 {name=l177 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 6620 0 0 0 {name=l178 sig_type=std_logic lab=vcca}
-T {one unit, 5 uA at tt} 6560 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6630 300 0 0 {name=Rvref w=0.5u l=78u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {devices/lab_pin.sym} 6630 270 0 0 {name=l179 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 6630 330 0 0 {name=l180 sig_type=std_logic lab=vrbe}
-T {same PTAT drop as Rvb2 at 5 uA} 6590 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6600 550 0 0 {name=Qvref model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6620 520 0 0 {name=l181 sig_type=std_logic lab=vrbe}
-C {devices/lab_pin.sym} 6580 550 0 0 {name=l182 sig_type=std_logic lab=vrbe}
-C {devices/lab_pin.sym} 6620 580 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 6620 550 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {own diode, keeps the buffer's vb2 apart} 6560 605 0 0 0.2 0.2 {}

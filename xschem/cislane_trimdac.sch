@@ -24,7 +24,7 @@ T {Reference and cascode bias} 280 -860 0 0 0.30 0.30 {}
 C {sg13g2_pr/rppd.sym} 320 -720 0 0 {name=R1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -750 0 1 {name=l12 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 320 -690 0 1 {name=l13 sig_type=std_logic lab=vbn}
-T {sets source VDS near 0.2 V at tt} 360 -730 0 0 0.20 0.20 {}
+T {sets source VDS near 0.2 V} 360 -730 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -590 0 0 {name=M1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -620 0 1 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 280 -590 0 0 {name=l15 sig_type=std_logic lab=idac}

@@ -17,4 +17,4 @@ Every corner then converged with Rref at 0.5u/70u, and fast_cold converged for e
 
 Open. At slow_cold the lane still ends in NaN for Rref of 68u, 72u, 74u and 78u, and converges at 66u and 70u.
 R1 plays no part (the same happens with R1 at 50u and 70u), and an extra hv NMOS pulling 1 uA from pref did not help.
-The design value converges in the corner deck at every corner and in both samples of the trim bench at slow_hot, but a mismatch sample at slow_cold may still find no operating point, and the 10-sample trim run at slow_cold is needed to show it.
+The design value converged in the corner deck at every corner and in both samples of the trim bench at slow_hot, but a mismatch sample at slow_cold may still find no operating point, so the reference was taken out of the design (doc/notes/trim-step-over-corners.md).

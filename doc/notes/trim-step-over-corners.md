@@ -1,8 +1,9 @@
 # Trim step over the corners
 
 Row trim_step bounds the held step across the major carry (code 31 less code 32) to 0.2 to 0.4 mV at every corner.
-Since commit 5dcf151 the DAC reference is a voltage over a kit resistor (section 6), and the step is within the row at the five corners without mismatch.
-Sections 1 to 5 describe the design before that commit.
+The design still has the beta-multiplier reference of sections 1 to 5.
+A DAC reference made of a voltage over a kit resistor (commit 5dcf151, sections 6 to 9) put the step within the row at the five corners without mismatch, but it was taken out again, because the lane's operating point with it converged only for some values of its resistor at slow_cold, and slow_hot kept only 0.005 mV to the limit.
+Row trim_step stays open.
 
 ## 1. Step without mismatch
 
@@ -73,9 +74,9 @@ At slow_cold the unit sources run at 0.117 V of VDS against a VDSsat of 0.159 V 
 That puts the cascodes' VT draw back into the unit current at the slow corners, as described in doc/notes/trim-dac-saturation.md, and is the likely cause of the wide slow_cold spread of the sign-off run (0.196 to 0.455 mV).
 The mismatch samples were not rerun.
 
-## 6. Reference in the design
+## 6. Voltage-over-resistor reference
 
-In cislane_bias the DAC reference is now the current (V less VGS)/Rref, where V is a PTAT drop over a diode-connected npn13G2 and VGS that of an lv NMOS follower.
+In cislane_bias of commit 5dcf151 the DAC reference is the current (V less VGS)/Rref, where V is a PTAT drop over a diode-connected npn13G2 and VGS that of an lv NMOS follower.
 The VGS of the follower falls at the fast process corner and rises at the slow one, which adds to the spread of Rref the process shape that the step needs, and the current falls slightly with temperature.
 The following table gives the devices.
 
@@ -89,7 +90,7 @@ The following table gives the devices.
 | MPref  | sg13_hv_pmos | 5u/2u, m=3, diode     | takes the follower current                   |
 | MPdac  | sg13_hv_pmos | 5u/2u, m=3, on pref   | 1:1 copy into idac                           |
 
-The DAC's unit is 1.13 times idac as before, and R1 in cislane_trimdac stays at 0.5u/50u (section 8).
+The DAC's unit is 1.13 times idac as before, and R1 in cislane_trimdac is 0.5u/50u (section 8).
 
 ## 7. Step and operating points with the new reference
 
@@ -133,7 +134,7 @@ The following table gives the lane bench at tt (schematic cells, extracted buffe
 | new reference, R1 0.5u/70u      | 63.0 dBc  | 62.7 dB | 13.59 mW | build/signoff/dacref.lane                   |
 | new reference, R1 0.5u/50u      | 68.6 dBc  | 67.2 dB | 13.58 mW | scratch worktree, dacref.laner50            |
 
-R1 therefore stays at 0.5u/50u.
+R1 was therefore left at 0.5u/50u.
 Saturating the sources without starving the cascodes needs more headroom at the DAC outputs (a smaller drop across the output switches or a higher outp), which was not tried.
 
 ## 9. Other rows with the new reference
@@ -152,3 +153,5 @@ The full range is 63 units, so the trim spans about +-9 mV at tt as before.
 The trim bench was not run at the other corners, and no corner was run with 10 samples.
 
 The lane's operating point converges at every corner with Rref at 0.5u/70u, but not for every nearby value (doc/notes/dac-reference-operating-point.md), so a mismatch sample can still end without one.
+
+The reference is not in the design for these reasons, and the 10-sample runs it needs at slow_cold and slow_hot were not made.
