@@ -65,7 +65,8 @@ and carries the estimated wire loads on the nets between them.
        NMOS StrongARM latch, an SR latch and a register that passes the
        decision to cmp on the falling edge of clkc. The preamplifier's
        references and output sink gates stay biased from icomp in mission
-       mode (240 uA from VCCA), so they are settled at the first decision
+       mode (20, 20 and 200 uA from VCCA), so they are settled at the first
+       decision
      - VCCA for the swap gates and the preamplifier, VDD for the latch
    * - cislane_trimdac
      - 6-bit binary NMOS current-steering DAC, cascoded units of 1.13 times
@@ -253,15 +254,14 @@ from its schematic, drawn by ``scripts/plots.py`` (``make plots``).
 8 Open items
 ------------
 
-The trim reaches 0.91 mV or less in 48 of the 50 samples, but one sample ends
-at 2.29 mV when searched at the fast process corner, because part of its
-comparator error does not reverse with the swap there, and the same code
-leaves 2.73 mV at fast_hot. The comparator's offset sigma is 2.13 mV against
-1.4 mV, and its decision at ss, 27 C, 1.2 V takes up to 0.79 ns against
-0.7 ns. The trim step follows the corner, from about 0.22 mV at fast_cold to
-0.57 mV at slow_hot, against 0.2 to 0.4 mV, and one slow_cold sample reads
-0.196 mV. With the replica sized for the
-whole output node the follower's HD3 is 20 dB worse with the replica joined
-than open (stretch row replica_hd3). The Python model, the controller's
-self-checking bench, reset test and flow are not built. ``signoff/pending``
-lists each item with its figure.
+The trim leaves at most 0.72 mV at 27 C and 1.02 mV at the corners over the
+50 samples of the clean-clone sign-off run of commit 349da60 (schematic cells
+around the extracted buffer core). The comparator's offset sigma is 1.66 mV
+against 1.4 mV, and its decision at ss, 27 C, 1.2 V takes up to 0.81 ns
+against 0.7 ns, with no figure for one sample whose operating point fails.
+The trim step follows the corner, from 0.195 mV at fast_cold to 0.574 mV at
+slow_hot, against 0.2 to 0.4 mV, so 12 of the 50 samples are outside. With
+the replica sized for the whole output node the follower's HD3 is 20 dB worse
+with the replica joined than open (stretch row replica_hd3). The Python model,
+the controller's self-checking bench, reset test and flow are not built.
+``signoff/pending`` lists each item with its figure.

@@ -190,7 +190,7 @@ their covering files are given in the following table.
 2 Status
 --------
 
-The clean-clone sign-off run of commit 9ba2462 (buffer core extracted, other
+The clean-clone sign-off run of commit 349da60 (buffer core extracted, other
 cells from their schematics) gave the following status for the tests of each
 finding.
 
@@ -200,19 +200,20 @@ finding.
    * - Case
      - Status
    * - D1
-     - Open. The rebuilt comparator's offset sigma is 2.13 mV against 1.4 mV,
+     - Open. The rebuilt comparator's offset sigma is 1.66 mV against 1.4 mV,
        but no pass clamps in any sample at any corner.
    * - D2
-     - Reported: pre-trim sigma 2.39 mV at tt over 10 seeds.
+     - Reported: pre-trim sigma 2.37 mV at tt over 10 seeds.
    * - D3
      - Partly met. The settling at the controller's waits is 0.073 mV at tt,
        and the averaged code is rounded. The step across the major carry
-       spreads from 0.196 to 0.570 mV over the corners, all slow_hot samples
-       over 0.4 mV, because the unit current does not follow the follower
-       current.
+       spreads from 0.195 to 0.574 mV over the corners, all slow_hot samples
+       over 0.4 mV, because VT, the follower sinks below saturation, the hold
+       gain and the npn13G2's emitter resistance all move it the same way
+       (``doc/notes/trim-step-over-corners.md``).
    * - D4
-     - Open. The rebuilt comparator decides in 0.50 to 0.79 ns at ss, 27 C,
-       1.2 V, and sample 8 has no operating point in that bench.
+     - Open. The rebuilt comparator decides in 0.45 to 0.81 ns at ss, 27 C,
+       1.2 V, and sample 2 has no operating point in that bench.
    * - D5
      - Met: 1.61 V in the lane (fast_cold), 1.26 V at power-up.
    * - D6
@@ -226,14 +227,16 @@ finding.
      - Replaced by R10. The replica bench resolves the figure, and with the
        replica sized for the whole output node it reads -20.0 dB.
    * - S1
-     - Met: 0.61 to 1.07 us over both orders and the fast ramp at every
+     - Met: 0.61 to 1.08 us over both orders and the fast ramp at every
        corner.
    * - R1
-     - Partly met. The first comparator's error is recorded decision by
-       decision, and the rebuilt comparator trims the same sample to 0.05 mV.
-       48 of 50 samples trim to 0.91 mV or less, but sample 6 ends at 2.29 mV
-       at the ff corners (``doc/notes/trim-ff-sample-6.md``). comp_kick is
-       met (at most 0.0071 mV).
+     - Met. The first comparator's error is recorded decision by decision.
+       In the rebuilt comparator a first decision taken while the
+       preamplifier's bias still settled was found the same way and fixed
+       (``doc/notes/trim-ff-sample-6.md``). Every one of the 50 samples trims
+       to 0.72 mV or less and leaves at most 1.02 mV at its corner, and
+       comp_kick is met (at most 0.021 mV), while comp_offset and
+       comp_decision stay open (D1, D4).
    * - R2
      - Met: the comparator bench holds its inputs with the lane's sampler and
        clock generator on floating held nodes.

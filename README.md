@@ -27,7 +27,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of a clean clone of commit 9ba2462 with an empty HOME, which ran `signoff run` on both configurations.
+Every figure below comes from the `.ci/run` of a clean clone of commit 349da60 with an empty HOME, which ran `signoff run` on both configurations.
 In `signoff/cislane.toml` the buffer core is simulated from its extracted layout (Magic's capacitances, parallel MOS fingers merged), every other cell from its schematic, and the trim controller in `d_cosim`.
 The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each of their corners.
 No figure comes from a model. The specification's rows are given in the following table.
@@ -35,18 +35,18 @@ No figure comes from a model. The specification's rows are given in the followin
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical (SINAD at tt) | at least 44 dB | 65.8 dB | met |
-| function (SINAD, every corner) | at least 44 dB | 60.8 dB (slow_cold) to 66.6 dB | met |
+| function (SINAD, every corner) | at least 44 dB | 60.8 dB (slow_hot) to 66.6 dB | met |
 | sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 66.6 dBc | met |
-| sfdr (every corner, extracted) | at least 50 dBc | 61.1 dBc (slow_cold) to 67.2 dBc | met |
+| sfdr (every corner, extracted) | at least 50 dBc | 61.2 dBc (slow_hot) to 67.2 dBc | met |
 | vce (largest npn13G2 VCE) | at most 1.5 V | 1.43 V (fast_cold) | met |
-| power (tt) | at most 18 mW | 13.7 mW | met |
+| power (tt) | at most 18 mW | 14.1 mW | met |
 | bandwidth (switch on, extracted) | at least 1.6 GHz | 2.37 GHz (slow_hot) to 3.27 GHz | met |
 | noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 143 to 181 uVrms (fast_hot) | met |
 | stability (peaking) | at most 1 dB | 0 dB | met |
-| startup (either ramp order) | at most 2 us | 0.61 to 1.07 us (slow_cold) | met |
-| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.018 to 2.29 mV, sample 6 at fast_cold and fast_hot over | not met |
-| offset_corner (same code at the corner) | at most 2.5 mV | 0.0004 to 2.73 mV, sample 6 at fast_hot over | not met |
-| offset_pretrim_sigma (reported) | none | 2.39 mV at tt | reported |
+| startup (either ramp order) | at most 2 us | 0.61 to 1.08 us (slow_cold) | met |
+| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.004 to 0.72 mV (sample 6, ff search) | met |
+| offset_corner (same code at the corner) | at most 2.5 mV | 0.010 to 1.02 mV (sample 6, fast_cold) | met |
+| offset_pretrim_sigma (reported) | none | 2.37 mV at tt | reported |
 | buffer_sfdr (core alone, `signoff/cislane_buffer.toml`) | at least 50 dBc | 64.1 dBc (slow_hot) to 75.4 dBc | met, core alone from its extraction |
 | replica_hd3 (stretch) | at least 10 dB | -20.0 dB (-71.0 dBc joined, -91.1 dBc open) | missed (stretch) |
 | model_sfdr, interleave_spur, model_error_db | | model not built | open |
@@ -63,16 +63,16 @@ The project's own rows from the same run are given in the following table.
 | noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.002% | met |
 | noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.000 | met |
 | trim_clamp | 0 | 0 in every sample | met |
-| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.196 to 0.570 mV, 12 of 50 outside (every slow_hot sample) | not met |
-| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 2.13 mV | not met |
-| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.50 to 0.79 ns, no figure for sample 8 (operating point) | not met |
-| comp_kick (part of the kick that does not reverse, tt) | at most 0.1 mV | 0.00005 to 0.0071 mV | met |
+| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.195 to 0.574 mV, 12 of 50 outside (every slow_hot sample, one at slow_cold and one at fast_cold) | not met |
+| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 1.66 mV | not met |
+| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.45 to 0.81 ns, no figure for sample 2 (operating point) | not met |
+| comp_kick (part of the kick that does not reverse, tt) | at most 0.1 mV | 0.00006 to 0.021 mV | met |
 | dac_settling (at the controller's wait, tt) | at most 0.075 mV | 0.073 mV | met |
 
 All of the lane's figures come from the schematic cells around the extracted buffer core.
 What is not met or not built yet stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far.
-The buffer core's configuration passed DRC, LVS and its row in the same run, and its planted layout fault (a replica unit wired to the other side) failed LVS, but the fault's build step rebuilt the extracted netlist as well, which stopped on the faulty layout and counted as no catch. The build step now rebuilds the layout alone, and `signoff run signoff/cislane_buffer.toml --only faults` then caught the fault.
-The lane's configuration took 60 minutes on 8 cores and the whole `.ci/run` 63 minutes, against a budget of 60 and an aim of 30, with 459 CPU minutes of bench time, 382 of them in the 50 trim samples (7.6 CPU minutes a sample).
+The buffer core's configuration passed DRC, LVS, its row and its planted layout fault (a replica unit wired to the other side, caught by LVS) in the same run.
+The lane's configuration took 72 minutes on 8 cores and the whole `.ci/run` about 76 minutes, against a budget of 60 and an aim of 30, with 550 CPU minutes of bench time, 439 of them in the 50 trim samples (8.8 CPU minutes a sample).
 
 ## Use
 

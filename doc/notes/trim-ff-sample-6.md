@@ -35,8 +35,10 @@ The references and the sink gates stay biased in mission mode and only the 400 u
 The tail's turn-on still kicked the sink gates by 190 mV, because the sink drains rise from 0 V through their large gate-drain capacitance, and the fifth-size replica settled that kick with an 18 ns time constant.
 The replica branch therefore carries one side's current (200 uA) into one load and a diode of one sink's size, which settles the kick with about 8 ns.
 With the same start-up deck every decision from the first cycle after test was high, and the preamplifier output was within 0.05 mV of its settled value 12 cycles after test, where the search makes its first decision.
-The cost is 240 uA from VCCA in mission mode (power 14.09 mW at tt in the lane bench, run build/signoff/lead.lane, against 13.7 mW before).
+The three branches (20, 20 and 200 uA by design) now draw from VCCA in mission mode, and the lane's power at tt rose from 13.71 mW (clean-clone run of 9ba2462) to 14.09 mW (clean-clone run of 349da60).
 
 The trim bench at fast_cold over the 10 samples (run build/signoff/lead.trim_fc, extracted buffer core, other cells from their schematics) then gave offset_trimmed from 0.048 to 0.72 mV and offset_corner from 0.12 to 1.02 mV, both worst in sample 6 (passes at codes 57 and 41, code 49), with no clamp.
 The two passes of sample 6 trip at -2.3 and +2.4 mV of held difference, so the part that does not reverse is now about 0.05 mV.
 The change of devices in the comparator changes the mismatch draws of the cells after it, so sample 6 of this run is not the same draw as before.
+
+In the clean-clone sign-off run of commit 349da60 the 50 samples trimmed to 0.004 to 0.72 mV at 27 C (row offset_trimmed) and left 0.010 to 1.02 mV at their corners (row offset_corner), both worst in sample 6 of the ff search, with no clamp.
