@@ -21,19 +21,19 @@ The search trace of sample 6 at fast_cold in the clean-clone sign-off run of com
 In the first trial (code 32, test asserted about 11 cycles before the read) the held difference rose from 4.8 to 5.5 mV with the self-heating tail of the blank-fuse jump, while the decisions went low, then high for six cycles, then low again at 5.5 mV, and the controller read that last low decision and dropped bit 5.
 In the second pass the decisions place the crossed trip point at -2.2 mV of held difference (high at -2.18 mV and below, low at -2.14 mV and above, codes 56 to 58).
 
-Three decks run by hand on the same sample (netlist and header of that run, code fixed, test from a source) separate the two causes.
+Three decks run by hand on the same sample (netlist and header of that run, code fixed, test from a source) separate the settled comparator from its start-up.
 With test asserted from the operating point and the held difference ramped by 0.04 mV a cycle, the preamplifier output crossed zero at +1.93 mV of preamplifier input both straight and crossed, and the latch tripped at -2.2 mV of preamplifier output, which puts the crossed trip point at -2.26 mV held and the straight one at +2.26 mV (the straight ramp stopped at +3.65 mV, every decision above that was high).
 The settled comparator's error therefore reverses with the swap.
 With test rising 4 ns into the run and the held difference steady at 5.6 mV, the decisions were high 5 to 9 cycles after test, low 10 to 16 cycles after, and high from then on.
-The sink gate node of the preamplifier (2.4 pF of long lv NMOS, charged from zero by 40 uA) rose to 0.62 V in 60 ns and settled at 0.67 V after about 100 ns, so at the first decision of the search the output common mode was 0.87 V against 0.62 V settled and the preamplifier output -10 mV against -23 mV.
+The sink gate node of the preamplifier (2.4 pF of long lv NMOS, charged from zero by at most 40 uA) rose to 0.62 V in 60 ns and settled at 0.67 V after about 100 ns, so at the first decision of the search the output common mode was 0.87 V against 0.62 V settled and the preamplifier output -10 mV against -23 mV.
 
 Cause: the first decision of a search is made while the preamplifier's bias is still settling from zero, and only the first pass's bit 5 was wrong.
 
 ## Fix
 
 The references and the sink gates stay biased in mission mode and only the 400 uA tail is switched, by an sg13_hv PMOS (MBS, 200u/0.45u) driven from the enable level shifter.
-The tail's turn-on still kicked the sink gates by 190 mV, because the sink drains rise from 0 V through their large gate-drain capacitance, and the fifth-size replica settled that kick with an 18 ns time constant.
-The replica branch therefore carries one side's current (200 uA) into one load and a diode of one sink's size, which settles the kick with about 8 ns.
+The tail's turn-on still kicked the sink gates by 190 mV, because the sink drains rise from 0 V through their large gate-drain capacitance, and the fifth-size replica settled that kick with a time constant of about 20 ns.
+The replica branch therefore carries one side's current (200 uA) into one load and a diode of one sink's size, which settles the kick with about 9 ns.
 With the same start-up deck every decision from the first cycle after test was high, and the preamplifier output was within 0.05 mV of its settled value 12 cycles after test, where the search makes its first decision.
 The three branches (20, 20 and 200 uA by design) now draw from VCCA in mission mode, and the lane's power at tt rose from 13.71 mW (clean-clone run of 9ba2462) to 14.09 mW (clean-clone run of 349da60).
 
