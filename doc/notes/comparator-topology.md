@@ -64,3 +64,4 @@ A single 0.8 ns RC delay did not settle within the 1 ns half period (doc/notes/c
 The offset sigma of the finished cell is over its 1.4 mV budget (doc/notes/comparator-offset-budget.md), and the preamplifier's input-referred noise is over its target (doc/notes/comparator-preamplifier-noise.md).
 At ss, 27 C and 1.2 V the decision for 0.15 mV took 0.50 to 0.56 ns in seven of nine samples, 0.79 ns in sample 3 and had no figure in sample 8 (doc/notes/comparator-bench-operating-point.md), with clkc 1.01 ns after the sampling edge (run comp.comp_slow_cold).
 At ss, -20 C and 1.14 V the latch input common mode falls to about 0.50 V and decisions near the trip point take up to 1 ns, so some searches at slow_cold end on an undecided run.
+With the preamplifier's bias switched with the tail, the first decision of every search was taken while the sink gates still settled, which left one sample 2.3 mV off after trim at ff (doc/notes/trim-ff-sample-6.md).
