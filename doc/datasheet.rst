@@ -18,23 +18,50 @@ the sampling capacitor charges (Ali et al., "A 16-bit 250-MS/s IF Sampling
 Pipelined ADC With Background Calibration", IEEE JSSC, December 2010,
 section III). A 6-bit current DAC trims the lane offset. In test mode a
 comparator (a continuous PMOS preamplifier and an NMOS StrongARM latch) reads
-the held output, and a successive-approximation controller finds the trim code
-twice, with the comparator inputs crossed and its decision inverted the second
-time, and averages the two codes. The buffer core is drawn, and every
-simulation of the lane uses its extracted netlist.
+the held output, and the successive-approximation controller cislane_trim
+finds the trim code twice, with the comparator inputs crossed and its decision
+inverted the second time. It averages the two codes and leaves the result on
+pins for the fuses.
 
 Track is clk high and hold is clk low, so the sample is taken on the falling
 edge of clk. The held sample is read 50 ps before the next rising edge.
 
-2 Blocks
---------
+The lane and its controller are shown in the following diagram.
+
+.. code-block:: text
+
+                  VCCA                                   VDD
+                 +---------------------------+          +------------------+
+   inp --+------>| Q1p follower, Rc          |--outp--->| bootstrapped     |----> holdp
+         +-repp->| Crp -> Q2p injector       |          | switch P         |
+                 | M1p, M3p sinks, Csp       |<-holdp---|                  |
+   inn --+------>| Q1n ... Csn (mirror)      |--outn--->| switch N         |----> holdn
+         +-repn->|      cislane_buffer       |<-holdn---|  cislane_sampler |
+                 +---------------------------+          +------------------+
+                    ^ vbn, vb2     ^ outp, outn               ^ trk, trkb
+                    |              |                          |
+   +--------------+ |   +-----------------+   clk, test  +----------------+
+   | cislane_bias |-+   | cislane_trimdac |  ----------->| cislane_clkgen |
+   |              |-idac->                |              +----------------+
+   |              |     +-----------------+                   | clkc
+   |              |              ^ trim[5:0]                  v
+   |              |-icomp--------|-------------------> +--------------+
+   +--------------+              |     holdp, holdn -->| cislane_comp |--cmp--+
+                                 |      test, swap --->|              |       |
+                                 |                     +--------------+       |
+                                 |         +--------------------------+       |
+                                 +---------| cislane_trim (RTL, clk)  |<------+
+                     test, swap <----------| fuse[5:0] in, code[5:0], |
+                                           | clamp, done out          |
+                                           +--------------------------+
 
 The lane is the hand-written subcircuit ``spice/cislane.spice``. It
-instantiates the leaf cells below, each one xschem schematic in ``xschem/``,
-and carries the estimated wire loads on the nets between them.
+instantiates the leaf cells in the following table, each one xschem schematic
+in ``xschem/``, and carries the estimated wire loads on the nets between them.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 64 20
 
    * - Cell
      - Contents
@@ -43,9 +70,10 @@ and carries the estimated wire loads on the nets between them.
      - Per side: follower Q1 as 10 separate npn13G2 units, collector resistor
        Rc (rppd, 41 ohm) with 0.9 pF of MIM decoupling, cascode injector Q2
        (four separate units), replica Cr of eight 100 fF cap_cmim units sized
-       for the whole output node, sinks M1 (15 units of 40u/0.5u, 2.5 mA,
-       under Q2) and M3 (3 units, 0.65 mA, at the output), sampling Cs of four
-       100 fF units. Drawn, with dummies that the schematic shorts
+       for the whole output node, sinks M1 (15 units of 40u/0.5u under Q2,
+       designed for 2.5 mA) and M3 (3 units at the output, designed for
+       0.65 mA), sampling Cs of four 100 fF units. Drawn, with dummies that the
+       schematic shorts
      - VCCA
    * - cislane_sampler
      - Two bootstrapped sg13_lv NMOS switches with cross-coupled dummies, a
@@ -54,23 +82,22 @@ and carries the estimated wire loads on the nets between them.
      - VDD
    * - cislane_clkgen
      - Non-overlapping track phases from a cross-coupled NAND latch. In test
-       mode the comparator clock clkc is the inverted clock delayed by two
-       RC stages, so it rises 0.87 ns after the sampling edge at tt
+       mode the comparator clock clkc is the inverted clock delayed by two RC
+       stages, so it rises 0.87 ns after the sampling edge at tt
      - VDD
    * - cislane_comp
      - Straight and crossed swap switches (lv NMOS 6u/0.13u, gates driven
        from VCCA through sg13_hv level shifters and held low until VDD is
-       present), a cascoded PMOS-input preamplifier (48u/0.21u pair, gain
-       of about 8) whose 400 uA tail is switched on in test mode only, an
-       NMOS StrongARM latch, an SR latch and a register that passes the
-       decision to cmp on the falling edge of clkc. The preamplifier's
-       references and output sink gates stay biased from icomp in mission
-       mode (20, 20 and 200 uA from VCCA), so they are settled at the first
-       decision
+       present), a cascoded PMOS-input preamplifier (48u/0.21u pair, gain of
+       about 8) whose 400 uA tail is switched on in test mode only, an NMOS
+       StrongARM latch, an SR latch and a register that passes the decision
+       to cmp on the falling edge of clkc. The preamplifier's references and
+       sink gates stay biased from icomp in mission mode (20, 20 and 200 uA
+       from VCCA), so they are settled at the first decision
      - VCCA for the swap gates and the preamplifier, VDD for the latch
    * - cislane_trimdac
      - 6-bit binary NMOS current-steering DAC, cascoded units of 1.13 times
-       the idac reference (16.8 uA at tt), one bit steering its current to
+       the idac reference (16.8 uA at tt), each bit steering its current to
        outp or outn
      - VDD, current from idac
    * - cislane_bias
@@ -79,75 +106,114 @@ and carries the estimated wire loads on the nets between them.
        preamplifier bias icomp
      - VCCA
 
-3 Pins
+The controller ``rtl/cislane_trim.sv`` is SystemVerilog. It runs on the lane
+clock, drives the lane's test, swap and trim pins and reads cmp.
+
+2 Pins
 ------
 
-The lane pins are listed in the following table.
+The lane pins are given in the following table.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 10 14 60
 
    * - Pin
      - Direction
+     - Domain
      - Description
    * - inp, inn
      - in
-     - Differential input, 1.4 V common mode, 0.8 Vppd, from 50 ohm
+     - VCCA
+     - Differential input to the follower bases and the replica plates,
+       1.4 V common mode, 0.8 Vppd, each side from 50 ohm
    * - holdp, holdn
      - out
-     - Held output to the ADC core, loaded with 20 fF in every bench
+     - VDD
+     - Held output to the ADC core, on 400 fF a side. Every bench loads each
+       side with 20 fF
    * - clk
      - in
-     - 500 MHz sampling clock, 50% duty, 20 ps edges in benches
+     - VDD
+     - 500 MHz sampling clock, 50% duty (20 ps edges in the benches). Track
+       while high
    * - test
      - in
-     - Test mode. The comparator is clocked and its swap switches follow swap
+     - VDD
+     - Test mode. The preamplifier tail is on, clkc runs and the swap
+       switches follow swap. Low in mission mode
    * - swap
      - in
-     - Comparator inputs crossed
+     - VDD
+     - Comparator inputs crossed (test mode only)
    * - trim5 to trim0
      - in
-     - Offset code. A higher code lowers holdp less holdn by about 0.3 mV a step
+     - VDD
+     - Offset code, trim5 the most significant bit. A higher code lowers
+       holdp less holdn by about 0.3 mV a step at tt
    * - cmp
      - out
-     - Comparator decision in test mode. The decision on a sample changes cmp
-       about 2.1 ns after that sample's falling clk edge (2.3 ns at ss) and
-       holds until 4.2 ns after it, so it is read on the second rising clk
-       edge after the sample
-   * - vcca, vdd, vss
+     - VDD
+     - Comparator decision in test mode, high when holdp less holdn is above
+       the trip point. The decision on a sample changes cmp about 2.1 ns
+       after that sample's falling clk edge (2.3 ns at ss) and holds until
+       4.2 ns after it, so it is read on the second rising clk edge after the
+       sample. In mission mode cmp holds its last value
+   * - vcca
      - supply
-     - 1.71 to 1.89 V, 1.14 to 1.26 V, ground
+     - VCCA
+     - 1.71 to 1.89 V. Buffer, bias, preamplifier and swap gates
+   * - vdd
+     - supply
+     - VDD
+     - 1.14 to 1.26 V. Sampler, clock generator, trim DAC and latch
+   * - vss
+     - supply
+     -
+     - Ground
 
-The trim controller ``rtl/cislane_trim.sv`` runs on clk. Its ports are given in
-the following table.
+The cmp timing is from a four-cycle transient of the comparator bench's
+circuit (schematic, nominal models) and is not a sign-off row.
+
+The ports of the controller cislane_trim are given in the following table.
+Every port is a VDD logic signal.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 10 74
 
    * - Port
      - Direction
      - Description
-   * - clk, rst_n
+   * - clk
      - in
-     - Lane clock, asynchronous active-low reset
+     - Lane clock. Every register takes its value on the rising edge
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Clears code, clamp and done and
+       returns the controller to idle
    * - start
      - in
-     - Starts a trim when sampled high
+     - Starts a trim when sampled high, from idle or after a finished trim
    * - cmp
      - in
-     - Comparator decision
+     - Comparator decision from the lane
    * - fuse[5:0]
      - in
-     - Fused code, passed to trim in mission mode
-   * - test, swap
+     - Fused code, passed to trim while the controller is idle (mission mode)
+   * - test
      - out
-     - Drive the lane pins of the same name during a trim
+     - Drives the lane's test pin. Asserted while a search runs
+   * - swap
+     - out
+     - Drives the lane's swap pin. Asserted during the second pass
    * - trim[5:0]
      - out
-     - Trial code during a trim, the result after it, fuse otherwise
+     - Drives trim5 to trim0. The trial code during a search, the result
+       after it, fuse while idle
    * - code[5:0]
      - out
-     - Averaged result, held for the fuses
+     - Rounded mean of the two pass codes, held for the fuses
    * - clamp
      - out
      - Asserted when either pass ends at code 0 or 63
@@ -155,113 +221,763 @@ the following table.
      - out
      - Asserted when the result is on code
 
-4 Production trim
------------------
+3 Operating conditions
+----------------------
 
-The offset is trimmed once in production, with the inputs shorted at the
-1.4 V common mode and the clock running at 500 MHz:
+The lane is specified at the five corners in the following table. The
+passives column sets the kit's resistor, MIM capacitor and npn13G2 corners
+together.
 
-1. Release rst_n with the fuses blank (code 0), and assert start for one
-   clock edge.
-2. The controller asserts test and runs the first pass with swap low. Each
-   bit's decision is taken on the sample 23, 19, 13, 5, 1 and 1 ns after its
-   trial code was set, for bits 5 to 0, because the followers' self-heating
-   settles with about 9 ns after a code step, and it is read one cycle after
-   that sample. A pass takes 40 cycles.
-3. The second pass runs with swap high and the decision inverted, so the
-   comparator offset enters the two pass codes with opposite sign.
-4. code is the mean of the two pass codes, rounded half up, and done is
-   asserted 80 cycles (160 ns) after start. The lane is rejected when clamp
-   is high, because a pass ended at code 0 or 63.
-5. The fuses are blown to code. In mission mode trim follows fuse.
+.. list-table::
+   :header-rows: 1
 
-A higher code steers more of the DAC current out of outp, which lowers
-holdp less holdn. The held offset with that code is the figure of rows
-offset_trimmed (27 C, nominal supplies) and offset_corner (the same code at the
-corner), each read from the operating point with that code, as after
-power-up in mission mode. The trim transient is noiseless, so the decision
-noise of the comparator and the held nodes is not part of these figures. The
-preamplifier's input-referred noise from .noise is about 236 uVrms at tt,
-with about 45 uVrms more estimated for the latch, against 150 uVrms planned.
+   * - Corner
+     - MOS process
+     - Passives and npn13G2
+     - VDD
+     - VCCA
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.20 V
+     - 1.80 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.14 V
+     - 1.71 V
+     - -20 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.14 V
+     - 1.71 V
+     - 105 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.26 V
+     - 1.89 V
+     - -20 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.26 V
+     - 1.89 V
+     - 105 C
 
-5 Exceptions and estimates
---------------------------
+The signal conditions of every bench are given in the following table.
 
-The switch, its input device and its bottom-plate device share the boosted
-gate, whose voltage to the bulk reaches about 1.94 V at fast_hot. It exceeds
-1.65 V only while their channels are inverted, which shields the oxide. The
-comparator's four swap switches (XMSWSP, XMSWSN, XMSWCP and XMSWCN) take
-their gates from VCCA in test mode, so their gate-to-bulk voltage reaches
-1.89 V, again only while their channels are inverted. Every other sg13_lv
-voltage across gate and source, gate and drain, or drain and source stays
-under 1.65 V (rows lv_voltage and lv_voltage_startup).
+.. list-table::
+   :header-rows: 1
 
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so the output noise is an estimate from .noise with the switch held
-on, including the kT/C of the sampling capacitors. A DC solution can't hold
-the charge of a bootstrap capacitor, so in the track bench a source with
-100 ohm in series holds each bootstrap capacitor at the voltage measured in the
-same run's transient. Its share of the output noise is printed (row
-noise_keeper), and a lone rppd is checked against 4kT/R in the same run (row
-noise_rppd).
+   * - Signal
+     - Condition
+   * - Input
+     - 1.4 V common mode, 0.8 Vppd differential, each side from 50 ohm
+   * - Test tone
+     - 960.9375 MHz (123 cycles in 64 samples at 500 MS/s)
+   * - Clock
+     - 500 MHz, 50% duty, 20 ps edges
+   * - Held load
+     - 20 fF on each of holdp and holdn
+   * - Trim
+     - Inputs shorted at 1.4 V through 50 ohm, searched at 27 C with VDD at
+       1.2 V and VCCA at 1.8 V
 
 Every bench sets a 1 Tohm shunt from each node to ground, because the
-operating point does not converge at slow_cold without it.
+operating point does not converge at slow_cold without it. Combinations that
+the specification's ranges allow but the five corners do not combine are
+simulated outside sign-off by ``make crossed`` (``doc/crossed_corners.md``),
+and their misses are open items (section 9).
 
-6 Layout
+4 Electrical characteristics
+----------------------------
+
+Every figure in this section comes from the clean-clone sign-off run of commit
+bfe964a (``signoff run`` on ``signoff/cislane.toml`` and
+``signoff/cislane_buffer.toml``), whose circuit and figures are identical to
+those of the run of commit 349da60. The source column says what was
+simulated: "schematic cells, extracted core" is every cell from its schematic
+around the extracted buffer core (Magic's capacitances, parallel MOS fingers
+merged), "extracted" is the extracted buffer core alone, and "schematic" is
+schematic cells without the buffer. A row with mismatch gives the least and greatest figure of its 10
+fixed-seed samples at each corner. An empty cell is a corner at which the row
+does not run, and a figure that misses its limit is marked.
+
+4.1 Main function and linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held-sample figures of the lane bench (mission mode, 64 held samples at
+960.9375 MHz), the buffer core's own row and the replica row are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - function_typical, SINAD (dB)
+     - at least 44
+     - 65.79
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+   * - function, SINAD (dB)
+     - at least 44
+     - 65.79
+     - 61.07
+     - 60.76
+     - 66.63
+     - 61.74
+     - schematic cells, extracted core
+   * - sfdr_typical, SFDR (dBc)
+     - at least 50
+     - 66.56
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+   * - sfdr, SFDR (dBc)
+     - at least 50
+     - 66.56
+     - 61.55
+     - 61.16
+     - 67.20
+     - 61.85
+     - schematic cells, extracted core
+   * - buffer_sfdr, core alone (dBc)
+     - at least 50
+     - 70.51
+     - 64.23
+     - 64.07
+     - 75.36
+     - 64.16
+     - extracted
+   * - replica_hd3, HD3 joined against open, stretch (dB)
+     - at least 10
+     - -20.02, missed
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+
+Row buffer_sfdr is the only row of ``signoff/cislane_buffer.toml``. Its bench
+drives the follower pair alone from 50 ohm into its sampling capacitors, with
+the hold nodes joined to the outputs through 50 ohm, the bias from
+cislane_bias and the DAC's half-scale current from cislane_trimdac. The
+replica bench runs the buffer with the switch held on at reltol 1e-6 and
+reads the follower's HD3 with the replica joined (-71.0 dBc) and left open
+(-91.1 dBc). The replica cancels most of the follower's collector current
+swing (0.10 mA joined against 0.92 mA open) but costs HD3, so the stretch row
+is missed (``doc/notes/replica-sizing.md``). At tt the largest spur of the
+held samples is the third harmonic at -66.6 dBc, with the second at
+-74.5 dBc.
+
+.. figure:: figures/lane_spectrum_tt.png
+
+   Spectrum of the 64 held samples at tt for a 960.9375 MHz input of
+   0.8 Vppd (lane bench, clean-clone sign-off run of commit bfe964a, lane
+   cells around the extracted buffer core). The fundamental folds to bin 5.
+
+4.2 Small signal and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the track bench (clock held in track, switch on) are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - bandwidth, source to held node, -3 dB (GHz)
+     - at least 1.6
+     - 2.89
+     - 2.56
+     - 2.37
+     - 3.27
+     - 3.13
+     - schematic cells, extracted core
+   * - noise, differential, 1 MHz to 20 GHz, estimate (uVrms)
+     - at most 350
+     - 159.2
+     - 142.8
+     - 170.2
+     - 150.2
+     - 181.0
+     - schematic cells, extracted core
+   * - stability, peaking (dB)
+     - at most 1.0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic cells, extracted core
+   * - noise_keeper, keepers' share of the noise power (%)
+     - at most 1
+     - 0.0015
+     - 0.0014
+     - 0.0018
+     - 0.0017
+     - 0.0023
+     - schematic cells, extracted core
+   * - noise_rppd, lone rppd against 4kT/R
+     - 0.95 to 1.05
+     - 1.0001
+     - 1.0002
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - schematic cells, extracted core
+
+The output noise is an estimate from .noise with the switch held on,
+including the kT/C of the sampling capacitors, because ngspice has no
+periodic noise analysis and its devices are silent in transient. A DC
+solution can't hold the charge of a bootstrap capacitor, so in the track
+bench a source with 100 ohm in series holds each bootstrap capacitor at the
+voltage measured in the same run's transient. Row noise_keeper gives that
+source's share of the output noise, and row noise_rppd checks a lone rppd
+against 4kT/R in the same run, before the noise figure is trusted.
+
+.. figure:: figures/track_response.png
+
+   Response from the 50 ohm source to the held nodes with the switch held on
+   (track bench, clean-clone sign-off run of commit bfe964a, lane cells
+   around the extracted buffer core). The -3 dB bandwidth is 2.37 GHz at
+   slow_hot, 2.89 GHz at tt and 3.27 GHz at fast_cold.
+
+4.3 Start-up and device ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench ramps the rails in both orders at each corner, and the
+lane bench reads the device voltages in mission mode. Their figures are given
+in the following table, each the larger of the two ramp orders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - startup, later rail at 90% to follower bias within 1% (us)
+     - at most 2.0
+     - 0.790
+     - 1.084
+     - 0.974
+     - 0.624
+     - 0.611
+     - schematic cells, extracted core
+   * - startup_release, start-up branch at the end (% of core current)
+     - at most 1
+     - 8.0e-6
+     - 1.1e-5
+     - 7.7e-6
+     - 7.5e-6
+     - 5.3e-6
+     - schematic cells, extracted core
+   * - startup_current, follower bias after start-up (mA)
+     - 2.0 to 5.0
+     - 3.48
+     - 2.67
+     - 3.63
+     - 3.47
+     - 4.88
+     - schematic cells, extracted core
+   * - lv_voltage_startup, any lv device in the lane, power-up (V)
+     - at most 1.65
+     - 1.200
+     - 1.169
+     - 1.140
+     - 1.260
+     - 1.260
+     - schematic cells, extracted core
+   * - vce, largest npn13G2 collector-emitter voltage (V)
+     - at most 1.5
+     - 1.298
+     - 1.274
+     - 1.142
+     - 1.426
+     - 1.274
+     - schematic cells, extracted core
+   * - lv_voltage, any sampler lv device, mission mode (V)
+     - at most 1.65
+     - 1.553
+     - 1.543
+     - 1.486
+     - 1.608
+     - 1.561
+     - schematic cells, extracted core
+
+Rows startup, startup_release and startup_current give the same figure in
+both ramp orders at every corner. Row lv_voltage_startup differs only at
+slow_cold (1.169 V with VCCA first, 1.146 V with VDD first). The lv device
+voltage is the largest of gate to source, gate to drain and drain to source.
+The two exceptions at the gate to bulk are given in section 6.
+
+4.4 Offset and trim
+~~~~~~~~~~~~~~~~~~~
+
+The trim bench runs the whole search with the controller in d_cosim from blank
+fuses at 27 C and nominal supplies with the corner's process and passives,
+reads the held offset with the resulting code from its operating point, and
+then reads it again at the corner. Its figures and the DAC settling row are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - offset_trimmed, at 27 C and nominal supplies (mV)
+     - at most 1.0
+     - 0.0310 to 0.4758
+     - 0.0040 to 0.5641
+     - 0.0040 to 0.5641
+     - 0.0482 to 0.7197
+     - 0.0482 to 0.7197
+     - schematic cells, extracted core
+   * - offset_corner, same code at the corner (mV)
+     - at most 2.5
+     - 0.0310 to 0.4758
+     - 0.0110 to 0.4304
+     - 0.0293 to 0.8082
+     - 0.1155 to 1.0197
+     - 0.0096 to 0.7570
+     - schematic cells, extracted core
+   * - offset_pretrim_sigma, before trim, reported (mV)
+     - none
+     - 2.37
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+   * - trim_clamp, passes ending at code 0 or 63
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic cells, extracted core
+   * - trim_step, code 31 less code 32 (mV)
+     - 0.2 to 0.4
+     - 0.2702 to 0.3563
+     - 0.2049 to 0.4057, missed in 1
+     - 0.4955 to 0.5736, missed in 10
+     - 0.1954 to 0.2698, missed in 1
+     - 0.3426 to 0.3959
+     - schematic cells, extracted core
+   * - dac_settling, held offset 2 ns against 30 ns after a bit toggle (mV)
+     - at most 0.075
+     - 0.0734
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+
+The search runs at 27 C, so slow_cold and slow_hot share one search (ss), and
+fast_cold and fast_hot another (ff), which gives them the same
+offset_trimmed. The worst trimmed sample is sample 6 of the ff search, whose
+held offset at code 32 before trim is 5.65 mV, the largest of the ten. The trim transient is noiseless, so the
+decision noise of the comparator and the held nodes is not part of these
+figures. The model carries that term (section 7). The trim step follows the
+corner, from 0.195 mV at fast_cold to 0.574 mV at slow_hot, so 12 of the 50
+samples miss row trim_step (``doc/notes/trim-step-over-corners.md``).
+
+.. figure:: figures/trim_offsets.png
+
+   Held offset after trim of the 10 samples at each corner (trim bench,
+   clean-clone sign-off run of commit bfe964a, lane cells around the
+   extracted buffer core), at 27 C with nominal supplies (row
+   offset_trimmed, limit 1.0 mV) and with the same code at the corner (row
+   offset_corner, limit 2.5 mV).
+
+4.5 Comparator
+~~~~~~~~~~~~~~
+
+The comparator bench holds the comparator's inputs with the lane's own
+sampler and clock generator on floating held nodes fed from 50 ohm. Its
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - comp_offset, sigma over 10 samples (mV)
+     - at most 1.4
+     - 1.66, missed
+     -
+     -
+     -
+     -
+     - schematic
+   * - comp_decision, 0.15 mV at 0.50 and 0.60 V common mode (ns)
+     - at most 0.7
+     -
+     - 0.452 to 0.812 (ss, 27 C, 1.2 V), missed, no figure for sample 2
+     -
+     -
+     -
+     - schematic
+   * - comp_kick, part of the kick that does not reverse (mV)
+     - at most 0.1
+     - 0.00006 to 0.0207
+     -
+     -
+     -
+     -
+     - schematic
+
+The comparator offsets of the 10 samples at tt range from -1.75 to +2.71 mV
+with the swap straight. Row comp_decision runs with the slow_cold process and
+passives at 27 C and 1.2 V, where the held common mode is lowest. Sample 10
+takes 0.812 ns, and the operating point of sample 2 fails with "timestep too
+small" at the sampler's bootstrapped gate, so the run records the row as an
+error.
+
+The preamplifier's input-referred noise is about 236 uVrms at tt from .noise
+of the comparator cell (schematic, not a sign-off row), with about 45 uVrms
+more estimated by hand for the latch, against the 150 uVrms that the residual
+budget allows. It is an estimate from .noise for the same reason as the output
+noise (section 4.2).
+
+4.6 Power
+~~~~~~~~~
+
+The mission-mode power of the lane bench is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - power, VCCA and VDD, clock running, full-scale input (mW)
+     - at most 18
+     - 14.09
+     -
+     -
+     -
+     -
+     - schematic cells, extracted core
+
+The specification bounds the power at tt only. The crossed-corner run of
+commit b903ccf, made before the comparator's references were biased in
+mission mode (0.38 mW more at tt), measured 19.03 mW with ff devices, bcs
+passives, 105 C and both supplies at their low end.
+
+5 Production trim
+-----------------
+
+The lane offset is trimmed once in production, at 27 C and nominal supplies,
+with the clock running at 500 MHz:
+
+1. Short inp and inn at the 1.4 V common mode, each through 50 ohm.
+2. Release rst_n with the fuses blank (code 0). The idle controller passes
+   fuse to trim.
+3. Assert start for one rising clk edge. The controller asserts test, which
+   switches on the comparator's preamplifier tail and starts clkc, and begins
+   the first pass with swap low.
+4. The first pass sets bits 5 to 0 in turn by successive approximation. Each
+   trial code is held for the waits in the table below, because the
+   followers' self-heating settles with about 9 ns after a code step, and a
+   high decision keeps the bit. A pass takes 40 cycles.
+5. The second pass repeats the search with swap high, so the comparator
+   inputs are crossed, and with the decision inverted, so the comparator
+   offset enters the two pass codes with opposite sign.
+6. code is the mean of the two pass codes, rounded half up, so the
+   floor errors of the two passes cancel. done is asserted 80 cycles
+   (160 ns) after start, test and swap fall, and trim shows code.
+7. Read clamp. When it is high a pass ended at code 0 or 63, the offset is
+   out of the trim range, and the lane is rejected.
+8. Read code[5:0] from the code pins and burn it into the fuses.
+9. Assert rst_n. In mission mode the idle controller passes fuse to trim, so
+   the lane runs on the fused code.
+
+The waits of each trial are given in the following table, counted from the
+rising clk edge that sets the trial code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Decision read after
+     - Sample taken after
+   * - 5
+     - 13 cycles (26 ns)
+     - 23 ns
+   * - 4
+     - 11 cycles (22 ns)
+     - 19 ns
+   * - 3
+     - 8 cycles (16 ns)
+     - 13 ns
+   * - 2
+     - 4 cycles (8 ns)
+     - 5 ns
+   * - 1
+     - 2 cycles (4 ns)
+     - 1 ns
+   * - 0
+     - 2 cycles (4 ns)
+     - 1 ns
+
+The decision read on a rising edge belongs to the sample taken one and a half
+cycles before it, because cmp changes about 2.1 ns after its sample. The held
+offset after trim is that of rows offset_trimmed and offset_corner
+(section 4.4).
+
+6 Device-rating exceptions
+--------------------------
+
+Two groups of sg13_lv devices exceed 1.65 V from gate to bulk, in both cases
+only while their channels are inverted, which shields the oxide:
+
+* The sampling switch, its input device and its bottom-plate device share the
+  boosted gate, whose voltage to the bulk reaches about 1.94 V at fast_hot.
+* The comparator's four swap switches (XMSWSP, XMSWSN, XMSWCP and XMSWCN) take
+  their gates from VCCA in test mode, so their gate-to-bulk voltage reaches
+  1.89 V.
+
+Every other sg13_lv voltage across gate and source, gate and drain, or drain
+and source stays under 1.65 V (rows lv_voltage and lv_voltage_startup).
+
+7 Model and logic
+-----------------
+
+The Python model (numpy and scipy) takes the lane's offset, gain, bandwidth,
+noise and distortion coefficients from block simulations that its bench runs
+at the same corner. The follower is VBE(I) with the residual current left by
+the replica, the switch is Ron(v) in series with Cs, and the hold phase adds
+the signal-dependent charge and turn-off instant of the switch. The bandwidth
+and noise come from its own block runs at the same corner, and the offset from the trim step, the residual and the decision noise. The model
+predicts the held-sample spectrum at 960.9375 MHz, which is compared with the
+transistor figure of row sfdr_typical, and the spurs of four lanes at
+multiples of 500 MHz after trim, with each lane's offset drawn from the
+trimmed residual and the decision noise. It also gives the trimmed-offset
+distribution with decision noise, which the noiseless trim transient leaves
+out.
+
+The controller has a self-checking bench that runs it against a reference
+model, with a stuck cmp that must assert clamp and every parity of the two
+pass codes, a reset test in Icarus that fails on any output left unknown
+after reset, and a short script through the kit's stock OpenROAD flow, which
+must route with no violation and no negative slack at its slow and fast
+corners with a 5% derate. The rows of the model and the logic are given in the
+following table. Their figures are filled in after their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 12 22 16
+
+   * - Row
+     - Limit
+     - Corner
+     - Figure
+     - Source
+   * - model_sfdr, SFDR at 960.9375 MHz, stretch (dBc)
+     - reported
+     - tt
+     - not run
+     - model
+   * - model_error_db, model_sfdr against sfdr_typical (dB)
+     - at most 3.0
+     - tt
+     - not run
+     - model
+   * - interleave_spur, four-lane offset spur after trim, stretch (dBFS)
+     - at most -60
+     - tt
+     - not run
+     - model
+   * - logic_bench, failures of the self-checking bench
+     - 0
+     - none
+     - not run
+     - logic
+   * - logic_reset, outputs x or z after reset
+     - 0
+     - none
+     - not run
+     - logic
+   * - flow_violations, routing and DRC violations
+     - 0
+     - slow and fast
+     - not run
+     - flow
+   * - flow_slack, worst setup or hold slack (ns)
+     - at least 0
+     - slow and fast
+     - not run
+     - flow
+
+.. figure:: figures/model_sfdr_sweep.png
+
+   SFDR of the model against the transistor points of the lane bench.
+
+.. figure:: figures/trimmed_offset_distribution.png
+
+   Trimmed-offset distribution of the model with decision noise.
+
+8 Layout
 --------
 
 The buffer core cislane_buffer is drawn by ``layout/pcells.py`` (the kit's
 KLayout PCells of the MOS devices, rppd resistors and cap_cmim units) and
 ``layout/cislane_buffer.tcl`` (Magic, which places the kit's npn13G2 cells and
 draws the wires), run by ``make layout``. The two sides are mirror images. Q1
-of both sides is one row of 20 units in ABBA order with a dummy at each end,
+of both sides is one row of 20 units in ABBA order with a dummy at each end.
 Cs (four units a side) and Cr (eight units a side) form one common-centroid
 array of 100 fF units inside a ring of 26 dummies, and the wires from Cr to
 the Q2 emitters and from Cs to the hold nodes are mirrored between the sides.
 M1 units of the two sides alternate in three rows, and the M3 pair sits side
-by side in the middle column of each row. The configuration
-``signoff/cislane_buffer.toml`` checks DRC and LVS with the kit's decks and
-simulates the core alone at the five corners (row buffer_sfdr). Every bench of
-the lane simulates the extracted core with its capacitances, with the parallel
-fingers of each MOS merged into one device.
+by side in the middle column of each row. Every lane bench simulates the
+extracted core with its capacitances, with the parallel fingers of each MOS
+merged into one device.
+
+The checks of ``signoff/cislane_buffer.toml`` in the clean-clone sign-off run
+of commit bfe964a are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (kit deck)
+     - No violation. Density rules are not run on this cell, and antenna
+       rules are not run
+   * - LVS (kit deck)
+     - 120 devices and 12 ports match
+   * - Extraction
+     - 906 fF of wiring capacitance, no resistance (capacitance only)
+   * - Area
+     - 29686 um2
+   * - Row buffer_sfdr
+     - 64.07 to 75.36 dBc at the five corners (section 4.1)
+   * - Planted layout fault
+     - A replica unit wired to the other side, caught by LVS
 
 .. figure:: figures/buffer_layout.png
 
    cislane_buffer as drawn. The capacitor array is at the top, the Q1 row and
    the Q2 row below it, and the sink rows at the bottom.
 
-7 Performance
--------------
-
-The results of every row, with the run that made them, are tabled in the
-README. Both curves below are from the clean-clone sign-off run of commit
-9ba2462, with the buffer core from its extracted layout and every other cell
-from its schematic, drawn by ``scripts/plots.py`` (``make plots``).
-
-.. figure:: figures/lane_spectrum_tt.png
-
-   Spectrum of 64 held samples at tt for a 960.9375 MHz input of 0.8 Vppd
-   (lane bench). The fundamental folds to bin 5, and the largest spur is the
-   third harmonic at -66.6 dBc.
-
-.. figure:: figures/track_response.png
-
-   Response from the 50 ohm source to the held nodes with the switch held on
-   (track bench). The -3 dB bandwidth is 2.37 GHz at slow_hot and 3.27 GHz at
-   fast_cold.
-
-8 Open items
+9 Open items
 ------------
 
-The trim leaves at most 0.72 mV at 27 C and 1.02 mV at the corners over the
-50 samples of the clean-clone sign-off run of commit 349da60 (schematic cells
-around the extracted buffer core). The comparator's offset sigma is 1.66 mV
-against 1.4 mV, and its decision at ss, 27 C, 1.2 V takes up to 0.81 ns
-against 0.7 ns, with no figure for one sample whose operating point fails.
-The trim step follows the corner, from 0.195 mV at fast_cold to 0.574 mV at
-slow_hot, against 0.2 to 0.4 mV, so 12 of the 50 samples are outside. With
-the replica sized for the whole output node the follower's HD3 is 20 dB worse
-with the replica joined than open (stretch row replica_hd3). The Python model,
-the controller's self-checking bench, reset test and flow are not built.
-``signoff/pending`` lists each item with its figure.
+The items of ``signoff/pending`` are given in the following table, with their
+figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
+(identical) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Item
+     - Figure
+     - Limit or missing part
+   * - trim_step
+     - 0.195 to 0.574 mV, 12 of 50 samples outside (all ten at slow_hot,
+       one at slow_cold, one at fast_cold). Without mismatch the step spreads
+       by 2.37 from fast_cold to slow_hot, because VT, the follower sinks
+       below saturation, the hold gain and the npn13G2's emitter resistance
+       all move it the same way
+     - 0.2 to 0.4 mV at every corner
+   * - comp_offset
+     - 1.66 mV sigma at tt over 10 samples. The 10 um2 pair with the kit's
+       L draw, the rppd load draw and the latch together exceed the budget
+     - at most 1.4 mV
+   * - comp_decision
+     - 0.45 to 0.81 ns at ss, 27 C, 1.2 V, and no operating point for
+       sample 2
+     - at most 0.7 ns in every sample
+   * - model_error_db and model
+     - The Python model of the lane and the four-lane interleave is not
+       built
+     - within 3 dB of sfdr_typical
+   * - logic_bench, logic_reset
+     - The controller's self-checking bench and its Icarus reset test are
+       not built
+     - 0 failures, 0 unknown outputs
+   * - flow_violations, flow_slack
+     - The controller's OpenROAD flow script is not built
+     - 0 violations, no negative slack
+   * - fault_model, fault_logic
+     - The planted circuit fault that moves a figure of the model and the
+       planted logic fault are not built
+     - one each
+   * - replica_hd3 (stretch)
+     - -20.0 dB at tt (-71.0 dBc joined, -91.1 dBc open). The replica
+       cancels the collector current swing but the follower's HD3 is worse
+       joined, likely through the emitter resistance of Q2, which no run has
+       confirmed
+     - at least 10 dB, gates nothing
+   * - crossed_lane_operating_point
+     - No operating point of the lane bench at ss, bcs, -20 C, VDD 1.14 V,
+       VCCA 1.71 V (crossed-corner run of commit b903ccf)
+     - the lane working at every allowed combination
+   * - crossed_lv_voltage
+     - 1.677 V on a sampler lv device at ss, wcs, -20 C, VDD 1.26 V,
+       VCCA 1.71 V (crossed-corner run of commit b903ccf)
+     - at most 1.65 V
+   * - crossed_dac_settling
+     - 0.081 and 0.078 mV at the bit-2 wait at ff, 105 C, with wcs passives
+       and with bcs passives at low supplies (crossed-corner run of commit
+       b903ccf)
+     - at most 0.075 mV
+   * - cpu_budget
+     - signoff/cislane.toml took 67 minutes on 8 cores in the run of bfe964a
+       (72 in the run of 349da60), with 513 CPU minutes of bench time, 419 of
+       them in the 50 trim samples
+     - 60 minutes, with an aim of 30
