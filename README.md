@@ -27,56 +27,73 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of a clean clone of commit 349da60 with an empty HOME, which ran `signoff run` on both configurations.
-In `signoff/cislane.toml` the buffer core is simulated from its extracted layout (Magic's capacitances, parallel MOS fingers merged), every other cell from its schematic, and the trim controller in `d_cosim`.
+Every figure below comes from the clean-clone sign-off run (`.ci/run`) of commit bfe964a, which ran `signoff run` on both configurations and whose circuit and figures are identical to those of the run of commit 349da60.
+Its reports are the `report.json`, `spec/table.md` and `spec/values.csv` of each configuration in `build/signoff/`.
+The source column says what was simulated: "schematic, extracted core" is every cell of the lane from its schematic around the extracted buffer core (Magic's capacitances, parallel MOS fingers merged), "extracted" is the buffer core alone from its extraction, and "schematic" is the comparator bench, which holds no buffer.
 The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each of their corners.
-No figure comes from a model. The specification's rows are given in the following table.
+No figure comes from the model yet.
+The specification's rows and goal, locked in `signoff/cislane.limits.toml` and `signoff/cislane_buffer.limits.toml`, are given in the following table.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| function_typical (SINAD at tt) | at least 44 dB | 65.8 dB | met |
-| function (SINAD, every corner) | at least 44 dB | 60.8 dB (slow_hot) to 66.6 dB | met |
-| sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 66.6 dBc | met |
-| sfdr (every corner, extracted) | at least 50 dBc | 61.2 dBc (slow_hot) to 67.2 dBc | met |
-| vce (largest npn13G2 VCE) | at most 1.5 V | 1.43 V (fast_cold) | met |
-| power (tt) | at most 18 mW | 14.1 mW | met |
-| bandwidth (switch on, extracted) | at least 1.6 GHz | 2.37 GHz (slow_hot) to 3.27 GHz | met |
-| noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 143 to 181 uVrms (fast_hot) | met |
-| stability (peaking) | at most 1 dB | 0 dB | met |
-| startup (either ramp order) | at most 2 us | 0.61 to 1.08 us (slow_cold) | met |
-| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.004 to 0.72 mV (sample 6, ff search) | met |
-| offset_corner (same code at the corner) | at most 2.5 mV | 0.010 to 1.02 mV (sample 6, fast_cold) | met |
-| offset_pretrim_sigma (reported) | none | 2.37 mV at tt | reported |
-| buffer_sfdr (core alone, `signoff/cislane_buffer.toml`) | at least 50 dBc | 64.1 dBc (slow_hot) to 75.4 dBc | met, core alone from its extraction |
-| replica_hd3 (stretch) | at least 10 dB | -20.0 dB (-71.0 dBc joined, -91.1 dBc open) | missed (stretch) |
-| model_sfdr, interleave_spur, model_error_db | | model not built | open |
-| logic_bench, logic_reset, flow_violations, flow_slack | | not built | open |
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| function_typical (SINAD at tt) | at least 44 dB | 65.8 dB | bfe964a | schematic, extracted core | met |
+| function (SINAD, every corner) | at least 44 dB | 60.8 dB (slow_hot) to 66.6 dB | bfe964a | schematic, extracted core | met |
+| sfdr_typical (SFDR at tt, 960.9375 MHz) | at least 50 dBc | 66.6 dBc | bfe964a | schematic, extracted core | met |
+| sfdr (SFDR, every corner) | at least 50 dBc | 61.2 dBc (slow_hot) to 67.2 dBc | bfe964a | schematic, extracted core | met |
+| vce (largest npn13G2 VCE) | at most 1.5 V | 1.14 to 1.43 V (fast_cold) | bfe964a | schematic, extracted core | met |
+| power (tt) | at most 18 mW | 14.1 mW | bfe964a | schematic, extracted core | met |
+| bandwidth (switch on) | at least 1.6 GHz | 2.37 GHz (slow_hot) to 3.27 GHz | bfe964a | schematic, extracted core | met |
+| noise (1 MHz to 20 GHz, .noise estimate) | at most 350 uVrms | 143 to 181 uVrms (fast_hot) | bfe964a | schematic, extracted core | met |
+| stability (peaking) | at most 1 dB | 0 dB at every corner | bfe964a | schematic, extracted core | met |
+| startup (either ramp order) | at most 2 us | 0.61 to 1.08 us (slow_cold) | bfe964a | schematic, extracted core | met |
+| offset_trimmed (27 C, nominal supplies) | at most 1.0 mV | 0.004 to 0.72 mV (sample 6, ff search) | bfe964a | schematic, extracted core | met |
+| offset_corner (same code at the corner) | at most 2.5 mV | 0.010 to 1.02 mV (sample 6, fast_cold) | bfe964a | schematic, extracted core | met |
+| offset_pretrim_sigma (reported, stretch) | none | 2.37 mV at tt | bfe964a | schematic, extracted core | reported |
+| buffer_sfdr (core alone, `signoff/cislane_buffer.toml`) | at least 50 dBc | 64.1 dBc (slow_hot) to 75.4 dBc | bfe964a | extracted | met |
+| replica_hd3 (stretch) | at least 10 dB | -20.0 dB (-71.0 dBc joined, -91.1 dBc open) | bfe964a | schematic, extracted core | missed (stretch) |
+| model_sfdr (stretch, reported) | none | not run yet | | model | open |
+| goal model_error_db (model_sfdr against sfdr_typical) | at most 3.0 dB | not run yet | | model | open |
+| interleave_spur (stretch) | at most -60 dBFS | not run yet | | model | open (stretch) |
+| logic_bench (controller's self-checking bench) | 0 failures | not run yet | | logic | open |
+| logic_reset (unknown outputs after reset, Icarus) | 0 | not run yet | | logic | open |
+| flow_violations (stock OpenROAD flow) | 0 | not run yet | | flow | open |
+| flow_slack (slow and fast, 5% derate) | at least 0 ns | not run yet | | flow | open |
 
-The project's own rows from the same run are given in the following table.
+The project's own rows in `signoff/cislane.toml` from the same run are given in the following table.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| lv_voltage (sampler, mission mode) | at most 1.65 V | 1.61 V (fast_cold) | met |
-| lv_voltage_startup (whole lane, power-up) | at most 1.65 V | 1.26 V (fast_cold) | met |
-| startup_release (start-up branch at the end) | at most 1% | 1.1e-5 % | met |
-| startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.67 to 4.88 mA | met |
-| noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.002% | met |
-| noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.000 | met |
-| trim_clamp | 0 | 0 in every sample | met |
-| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.195 to 0.574 mV, 12 of 50 outside (every slow_hot sample, one at slow_cold and one at fast_cold) | not met |
-| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 1.66 mV | not met |
-| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.45 to 0.81 ns, no figure for sample 2 (operating point) | not met |
-| comp_kick (part of the kick that does not reverse, tt) | at most 0.1 mV | 0.00006 to 0.021 mV | met |
-| dac_settling (at the controller's wait, tt) | at most 0.075 mV | 0.073 mV | met |
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| lv_voltage (sampler, mission mode) | at most 1.65 V | 1.49 to 1.61 V (fast_cold) | bfe964a | schematic, extracted core | met |
+| lv_voltage_startup (whole lane, power-up) | at most 1.65 V | 1.14 to 1.26 V (fast_cold) | bfe964a | schematic, extracted core | met |
+| startup_release (start-up branch at the end) | at most 1% | 5.3e-6 to 1.1e-5 % | bfe964a | schematic, extracted core | met |
+| startup_current (follower bias after start-up) | 2.0 to 5.0 mA | 2.67 to 4.88 mA | bfe964a | schematic, extracted core | met |
+| noise_keeper (bootstrap keepers' noise share) | at most 1% | 0.0014 to 0.0023% | bfe964a | schematic, extracted core | met |
+| noise_rppd (lone rppd against 4kT/R) | 0.95 to 1.05 | 1.0001 to 1.0002 | bfe964a | schematic, extracted core | met |
+| trim_clamp | 0 | 0 in every sample | bfe964a | schematic, extracted core | met |
+| trim_step (code 31 less code 32) | 0.2 to 0.4 mV | 0.195 to 0.574 mV, 12 of 50 outside (every slow_hot sample, one at slow_cold and one at fast_cold) | bfe964a | schematic, extracted core | not met |
+| comp_offset (sigma, 10 seeds, tt) | at most 1.4 mV | 1.66 mV | bfe964a | schematic | not met |
+| comp_decision (ss, 27 C, 1.2 V) | at most 0.7 ns | 0.45 to 0.81 ns, no figure for sample 2 (operating point) | bfe964a | schematic | not met |
+| comp_kick (part of the kick that does not reverse, tt) | at most 0.1 mV | 0.00006 to 0.021 mV | bfe964a | schematic | met |
+| dac_settling (at the controller's wait, tt) | at most 0.075 mV | 0.073 mV | bfe964a | schematic, extracted core | met |
 
-All of the lane's figures come from the schematic cells around the extracted buffer core.
-What is not met or not built yet stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far.
-The buffer core's configuration passed DRC, LVS, its row and its planted layout fault (a replica unit wired to the other side, caught by LVS) in the same run.
-The lane's configuration took 72 minutes on 8 cores and the whole `.ci/run` about 76 minutes, against a budget of 60 and an aim of 30, with 550 CPU minutes of bench time, 439 of them in the 50 trim samples (8.8 CPU minutes a sample).
+The buffer core's configuration passed DRC, LVS (120 devices and 12 ports), its row and its planted layout fault (a replica unit wired to the other side, caught by LVS) in the same run, and the lane's planted fault (no start-up device) failed row startup as it must.
+`signoff run` took 67 minutes on 8 cores for `signoff/cislane.toml` and 2.4 minutes for `signoff/cislane_buffer.toml`, with 513 CPU minutes of bench time, 419 of them in the 50 trim samples.
+The datasheet gives every figure at each corner.
+
+What is open stands in `signoff/pending` with its reason, and the design notes in `doc/notes/` give the causes found so far:
+
+- trim_step: 0.195 to 0.574 mV against 0.2 to 0.4 mV over the corners.
+- comp_offset: 1.66 mV sigma against 1.4 mV.
+- comp_decision: up to 0.81 ns against 0.7 ns at ss, 27 C, 1.2 V, and no operating point for one sample.
+- The Python model (rows model_sfdr and interleave_spur, goal model_error_db) and its planted circuit fault are not built.
+- The controller's self-checking bench, reset test and OpenROAD flow (rows logic_bench, logic_reset, flow_violations and flow_slack) and the planted logic fault are not built.
+- replica_hd3 (stretch): -20.0 dB against 10 dB.
+- Crossed corners outside sign-off: no lane operating point at ss, bcs, -20 C with both supplies low, 1.677 V on a sampler lv device at ss, wcs, -20 C with VDD high, and 0.081 and 0.078 mV of DAC settling at two hot ff corners.
+- cpu_budget: the run takes longer than the 60-minute budget and the 30-minute aim.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with its XSPICE code models and the Icarus Verilog shared library for `d_cosim`, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, KLayout, ngspice 45 with its XSPICE code models and the Icarus Verilog shared library for `d_cosim`, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`.
 `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Two commands set up and run everything:
@@ -88,7 +105,7 @@ Two commands set up and run everything:
 
 `make signoff` runs `signoff run` on each configuration in `signoff/`, and `.ci/run` installs the system packages, runs `make test`, runs the sign-off and prints `signoff/pending`, the list of what is not met or not built yet.
 `make layout` draws the buffer core into `build/layout/` and writes its extracted netlist, with parallel MOS fingers merged, into `build/extracted/`.
-`make plots` redraws the datasheet curves in `doc/figures/` from the last sign-off run.
+`make plots` redraws the datasheet curves in `doc/figures/` from the sign-off run in `build/signoff/`, or from the `build/signoff/` folder that `CISLANE_RUN` names, and stores the layout figure that `klayout` drew with a 32-colour palette.
 `make crossed` runs the track, startup, lane, dacstep and comp benches at five crossed corners that the sign-off corners do not combine (`crossed/cislane_crossed.toml`, outside CI) and writes `doc/crossed_corners.md`.
 
 ## Layout of the repository
@@ -101,6 +118,7 @@ Two commands set up and run everything:
 | `rtl/` | The trim controller |
 | `benches/` | ngspice testbenches |
 | `cislane/` | Measurement code and bench scripts (Python) |
+| `scripts/` | Datasheet curves and the crossed-corner page |
 | `signoff/` | Sign-off configurations (the lane, and the drawn buffer core), the locked limits and the pending list |
 | `crossed/` | Configuration of the crossed corners, run by `make crossed` outside CI |
 | `tests/` | Tests of the measurement code, and planted faults in `tests/faults/` |
