@@ -130,8 +130,8 @@ The lane pins are given in the following table.
    * - holdp, holdn
      - out
      - VDD
-     - Held output to the ADC core, on 400 fF a side. Every bench loads each
-       side with 20 fF
+     - Held output to the ADC core, on 400 fF a side. The benches load each
+       side with 20 fF for the ADC core
    * - clk
      - in
      - VDD
@@ -299,13 +299,13 @@ and their misses are open items (section 9).
 Every figure in this section comes from the clean-clone sign-off run of commit
 bfe964a (``signoff run`` on ``signoff/cislane.toml`` and
 ``signoff/cislane_buffer.toml``), whose circuit and figures are identical to
-those of the run of commit 349da60. The source column says what was
-simulated: "schematic cells, extracted core" is every cell from its schematic
-around the extracted buffer core (Magic's capacitances, parallel MOS fingers
-merged), "extracted" is the extracted buffer core alone, and "schematic" is
-schematic cells without the buffer. A row with mismatch gives the least and greatest figure of its 10
-fixed-seed samples at each corner. An empty cell is a corner at which the row
-does not run, and a figure that misses its limit is marked.
+those of the run of commit 349da60. The source column says what was simulated:
+"schematic cells, extracted core" is every cell from its schematic around the
+extracted buffer core (Magic's capacitances, parallel MOS fingers merged),
+"extracted" is the extracted buffer core alone, and "schematic" is schematic
+cells without the buffer. A row with mismatch gives the least and greatest
+figure of its 10 fixed-seed samples at each corner. An empty cell is a corner
+at which the row does not run, and a figure that misses its limit is marked.
 
 4.1 Main function and linearity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -613,13 +613,14 @@ given in the following table.
      - schematic cells, extracted core
 
 The search runs at 27 C, so slow_cold and slow_hot share one search (ss), and
-fast_cold and fast_hot another (ff), which gives them the same
-offset_trimmed. The worst trimmed sample is sample 6 of the ff search, whose
-held offset at code 32 before trim is 5.65 mV, the largest of the ten. The trim transient is noiseless, so the
-decision noise of the comparator and the held nodes is not part of these
-figures. The model carries that term (section 7). The trim step follows the
-corner, from 0.195 mV at fast_cold to 0.574 mV at slow_hot, so 12 of the 50
-samples miss row trim_step (``doc/notes/trim-step-over-corners.md``).
+fast_cold and fast_hot another (ff), which gives them the same offset_trimmed.
+The worst trimmed sample is sample 6 of the ff search, whose held offset at
+code 32 before trim is 5.65 mV, the largest of the ten. The trim transient is
+noiseless, so the decision noise of the comparator and the held nodes is not
+part of these figures. The model carries that term (section 7). The trim step
+follows the corner, from 0.195 mV at fast_cold to 0.574 mV at slow_hot, so 12
+of the 50 samples miss row trim_step
+(``doc/notes/trim-step-over-corners.md``).
 
 .. figure:: figures/trim_offsets.png
 
@@ -682,9 +683,9 @@ error.
 
 The preamplifier's input-referred noise is about 236 uVrms at tt from .noise
 of the comparator cell (schematic, not a sign-off row), with about 45 uVrms
-more estimated by hand for the latch, against the 150 uVrms that the residual
-budget allows. It is an estimate from .noise for the same reason as the output
-noise (section 4.2).
+more for the latch, estimated from 4kT/(gm T) of its input pair, against the
+150 uVrms that the residual budget allows. It is an estimate from .noise for
+the same reason as the output noise (section 4.2).
 
 4.6 Power
 ~~~~~~~~~
@@ -801,13 +802,13 @@ noise and distortion coefficients from block simulations that its bench runs
 at the same corner. The follower is VBE(I) with the residual current left by
 the replica, the switch is Ron(v) in series with Cs, and the hold phase adds
 the signal-dependent charge and turn-off instant of the switch. The bandwidth
-and noise come from its own block runs at the same corner, and the offset from the trim step, the residual and the decision noise. The model
-predicts the held-sample spectrum at 960.9375 MHz, which is compared with the
-transistor figure of row sfdr_typical, and the spurs of four lanes at
-multiples of 500 MHz after trim, with each lane's offset drawn from the
-trimmed residual and the decision noise. It also gives the trimmed-offset
-distribution with decision noise, which the noiseless trim transient leaves
-out.
+and noise come from its own block runs at the same corner, and the offset from
+the trim step, the residual and the decision noise. The model predicts the
+held-sample spectrum at 960.9375 MHz, which is compared with the transistor
+figure of row sfdr_typical, and the spurs of four lanes at multiples of 500
+MHz after trim, with each lane's offset drawn from the trimmed residual and
+the decision noise. It also gives the trimmed-offset distribution with
+decision noise, which the noiseless trim transient leaves out.
 
 The controller has a self-checking bench that runs it against a reference
 model, with a stuck cmp that must assert clamp and every parity of the two
