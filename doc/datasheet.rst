@@ -732,8 +732,8 @@ with the clock running at 500 MHz:
    the first pass with swap low.
 4. The first pass sets bits 5 to 0 in turn by successive approximation. Each
    trial code is held for the waits in the table below, because the
-   followers' self-heating settles with about 9 ns after a code step, and a
-   high decision keeps the bit. A pass takes 40 cycles.
+   followers' self-heating settles with a time constant of about 9 ns after a
+   code step, and a high decision keeps the bit. A pass takes 40 cycles.
 5. The second pass repeats the search with swap high, so the comparator
    inputs are crossed, and with the decision inverted, so the comparator
    offset enters the two pass codes with opposite sign.
@@ -862,6 +862,9 @@ following table. Their figures are filled in after their runs.
      - slow and fast
      - not run
      - flow
+
+The model's SFDR sweep and its trimmed-offset distribution are shown in the
+two figures below, drawn after the model's run.
 
 .. figure:: figures/model_sfdr_sweep.png
 
