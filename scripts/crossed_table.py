@@ -42,7 +42,8 @@ def main(samples, names):
         f"{' with uncommitted changes' if dirty else ''}, which runs `signoff sim` on "
         f"`{CONFIG}` one corner at a time, once with the benches track, startup, lane and "
         "dacstep and once with the comparator bench, with the buffer core simulated from its "
-        "extracted layout and every other cell from its schematic. The comparator rows use {samples} mismatch samples per corner and "
+        "extracted layout and every other cell from its schematic. "
+        f"The comparator rows use {samples} mismatch samples per corner and "
         "describe the comparator cell of that commit. The tables are the runs' own "
         "spec/table.md, and a row that misses its limit is listed as missed. These corners "
         "are not part of the sign-off.",

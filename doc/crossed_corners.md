@@ -1,6 +1,6 @@
 # Cislane at crossed corners
 
-These corners cross the process, passive, temperature and supply settings that the specification's ranges allow but the five sign-off corners do not combine. Every figure comes from `make crossed` on commit b903ccf, which runs `signoff sim` on `crossed/cislane_crossed.toml` one corner at a time, once with the benches track, startup, lane and dacstep and once with the comparator bench, with the buffer core simulated from its extracted layout and every other cell from its schematic. The comparator rows use {samples} mismatch samples per corner and describe the comparator cell of that commit. The tables are the runs' own spec/table.md, and a row that misses its limit is listed as missed. These corners are not part of the sign-off.
+These corners cross the process, passive, temperature and supply settings that the specification's ranges allow but the five sign-off corners do not combine. Every figure comes from `make crossed` on commit b903ccf, which runs `signoff sim` on `crossed/cislane_crossed.toml` one corner at a time, once with the benches track, startup, lane and dacstep and once with the comparator bench, with the buffer core simulated from its extracted layout and every other cell from its schematic. The comparator rows use 2 mismatch samples per corner and describe the comparator cell of that commit. The tables are the runs' own spec/table.md, and a row that misses its limit is listed as missed. These corners are not part of the sign-off.
 
 ## 1 slow_cold_bcs
 
