@@ -1,0 +1,163 @@
+# ============================================================================
+# tests/test_model.py      Known answers of the lane model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from cislane import model, model_bench
+from cislane.spectrum import MeasurementError
+
+
+def flat(value):
+    return lambda frequency: complex(value)
+
+
+def plain_lane(cubic=0.0):
+    """A lane whose only nonlinearity is a cubic hold term on each side."""
+    vt = model.thermal_voltage(27.0)
+    centre = 0.57
+    hold = {"coefficients": np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0]), "centre": centre, "rms_v": 0.0}
+    return {
+        "input_dc": centre + 0.83,
+        "input_gain": flat(1.0),
+        "residual": flat(0.0),
+        "follower": {"bias_a": 3.4e-3, "saturation_a": 1e-16, "emitter_ohm": 3.0, "vt": vt},
+        "switch": {"ron": np.array([1e-3]), "hold_c": 400e-15},
+        "hold": {"p": hold, "n": hold},
+    }
+
+
+# ============================================================================
+# Held-sample spectrum
+# ============================================================================
+
+def test_known_cubic_gives_its_hd3():
+    cubic = 0.5
+    peak = model.SOURCE_PEAK_V
+    expected = 20 * np.log10((cubic * peak ** 3 / 4) / (peak + 3 * cubic * peak ** 3 / 4))
+    record = model.held_record(plain_lane(cubic))
+    figures = model.spectrum.held_figures(record, model.CYCLES)
+    assert figures["hd3_dbc"] == pytest.approx(expected, abs=0.2)
+    assert figures["sfdr_dbc"] == pytest.approx(-expected, abs=0.2)
+
+
+def test_linear_lane_has_no_harmonics():
+    record = model.held_record(plain_lane(0.0))
+    assert model.spectrum.held_figures(record, model.CYCLES)["sfdr_dbc"] > 150
+    assert 1e3 * model.spectrum.peak_amplitude(record, 5) == pytest.approx(400.0, rel=1e-3)
+
+
+# ============================================================================
+# Interleave spurs
+# ============================================================================
+
+def test_alternating_offsets_give_a_spur_at_1ghz_only():
+    spurs = model.interleave_spurs(np.array([1.0, -1.0, 1.0, -1.0]) * 1e-3)
+    assert spurs[2] == pytest.approx(20 * np.log10(1e-3 / 0.4), abs=0.01)
+    assert spurs[1] < -250
+
+
+def test_quarter_rate_pattern_gives_a_spur_at_500mhz_only():
+    spurs = model.interleave_spurs(np.array([1.0, 0.0, -1.0, 0.0]) * 1e-3)
+    assert spurs[1] == pytest.approx(20 * np.log10(1e-3 / 0.4), abs=0.01)
+    assert spurs[2] < -250
+
+
+def test_equal_offsets_give_no_spur():
+    spurs = model.interleave_spurs(np.full(4, 0.7e-3))
+    assert max(spurs.values()) < -250
+
+
+@pytest.mark.parametrize("offsets, multiple", [
+    ([0.30, 0.05, -0.10, 0.00], 1),
+    ([0.30, -0.25, 0.28, -0.20], 2),
+])
+def test_worst_spur_is_the_same_in_both_orders(offsets, multiple):
+    forward = model.worst_spur(np.array(offsets) * 1e-3)
+    backward = model.worst_spur(np.array(offsets[::-1]) * 1e-3)
+    assert forward[0] == backward[0] == multiple
+    assert forward[1] == pytest.approx(backward[1], abs=1e-9)
+    spurs = model.interleave_spurs(np.array(offsets) * 1e-3)
+    assert forward[1] == max(spurs.values())
+
+
+def test_wrong_lane_count_fails():
+    with pytest.raises(MeasurementError, match="4 finite lane offsets"):
+        model.interleave_spurs([1e-3, 0.0, -1e-3])
+
+
+def test_trimmed_residual_stays_near_half_a_step():
+    rng = np.random.default_rng(3)
+    residual = model.trimmed_offsets(20000, 0.3e-3, 0.0, rng)
+    assert np.std(residual) == pytest.approx(np.sqrt(0.3e-3 ** 2 / 12 + 0.1e-3 ** 2 / 3 + 0.1e-3 ** 2
+                                                     + 0.15e-3 ** 2 / 3 + 0.15e-3 ** 2 / 3), rel=0.35)
+    noisy = model.trimmed_offsets(20000, 0.3e-3, 175e-6, np.random.default_rng(3))
+    assert np.std(noisy) > np.std(residual)
+
+
+# ============================================================================
+# Parameter fits
+# ============================================================================
+
+def test_vbe_fit_returns_known_parameters():
+    vt = model.thermal_voltage(27.0)
+    load = np.linspace(-1e-3, 1e-3, 41)
+    values = model.vbe(3.4e-3 + load, 6e-17, 3.0, vt)
+    fit = model.fit_vbe(load, values, vt)
+    assert fit["bias_a"] == pytest.approx(3.4e-3, rel=1e-3)
+    assert fit["saturation_a"] == pytest.approx(6e-17, rel=1e-2)
+    assert fit["emitter_ohm"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_ron_fit_returns_known_parameters():
+    level = np.linspace(0.2, 1.0, 41)
+    resistance = 30.0 + 11.0 * (level - 0.2) + 4.0 * (level - 0.2) ** 2
+    coefficients = model.fit_ron(level, resistance)
+    assert model.ron(coefficients, 0.57) == pytest.approx(30.0 + 11.0 * 0.37 + 4.0 * 0.37 ** 2, rel=1e-6)
+    assert coefficients[2] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_hold_fit_returns_known_coefficients():
+    rng = np.random.default_rng(5)
+    level = 0.57 + rng.uniform(-0.2, 0.2, 48)
+    slope = rng.uniform(-1.2e9, 1.2e9, 48)
+    known = np.array([-0.05, -0.02, 0.02, -0.012, 2e-3, -7e-3, 4e-3])
+    error = model.hold_columns(level, slope, 0.57) @ known
+    fit = model.fit_hold(level, slope, error, 0.57)
+    assert np.allclose(fit["coefficients"], known, rtol=1e-6, atol=1e-12)
+
+
+# ============================================================================
+# Missing or garbled block results
+# ============================================================================
+
+def test_missing_block_result_fails(tmp_path):
+    figures = {name: 1.0 for name in model_bench.TRACK_FIGURES}
+    figures["forced_error_mv"] = 0.0
+    (tmp_path / "ngspice.log").write_text("\n".join(f"{name} = {value}" for name, value in figures.items()))
+    with pytest.raises(MeasurementError, match="model_vbe1.txt is missing"):
+        model_bench.track_parameters(tmp_path)
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("temp_c = 27\nvin_p = 1.4\n")
+    with pytest.raises(MeasurementError, match="no figure for vout_p"):
+        model_bench.track_parameters(tmp_path)
+
+
+def test_garbled_figure_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("temp_c = 27\nstep_mv = \n")
+    with pytest.raises(MeasurementError, match="step_mv is not a number"):
+        model_bench.read_figures(tmp_path / "ngspice.log", ["temp_c", "step_mv"])
+
+
+def test_garbled_sweep_fails(tmp_path):
+    (tmp_path / "model_vbe1.txt").write_text("-1e-3 0.81\n0.0 oops\n1e-3 0.83\n")
+    with pytest.raises(MeasurementError, match="not numeric"):
+        model_bench.table(tmp_path / "model_vbe1.txt", 1)
+
+
+def test_saved_parameters_with_a_field_missing_fail():
+    with pytest.raises(MeasurementError, match="missing or garbled"):
+        model_bench.loaded({"figures": {}, "input_dc": 1.4})
