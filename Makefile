@@ -116,6 +116,16 @@ build/signoff/crossed.%/spec/table.md: $(CROSSED_INPUTS) | rtl
 	  -j 2 --out build/signoff/crossed.$* > build/signoff/crossed.$*.log 2>&1
 	@tail -n 2 build/signoff/crossed.$*.log
 
+# Model records, outside CI: the model bench at tt, the lane at a few tones
+# with the same header and netlist, one after another, then doc/records.md
+RECORD_TONES := 15 63 123
+
+.PHONY: records
+records: all build/python.stamp
+	@mkdir -p build/signoff
+	signoff sim signoff/cislane.toml model --corner tt -j 2 --out build/signoff/records.model
+	$(PYTHON) scripts/model_records.py build/signoff/records.model/spec/model/tt $(RECORD_TONES)
+
 # Datasheet curves, drawn from the last signoff run
 plots: build/python.stamp
 	$(PYTHON) scripts/plots.py
