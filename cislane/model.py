@@ -8,11 +8,13 @@ benches/model_hold.sp):
     input transfer H_in(f) of the 50-ohm source into the follower base
     VBE(I) of the follower: bias current, IS and re
     residual admittance of the follower output with the replica joined
+    VBE(I) of the replica cascode, its emitter swing and emitter-node
+    impedance, and the divider through Cr into the input node
     Ron(v) of the bootstrapped switch and the held-node capacitance
     hold term: pedestal and turn-off instant against the held voltage
     held-node noise, bandwidth and the trim step (code 31 against 32)
 
-Carried from the budget of the architecture (section 3), not simulated:
+Carried from the design budget, not simulated:
     comparator noise per decision               150 uVrms
     comparator offset sigma                     1.4 mV
     lane offset sigma before trim               1.7 mV

@@ -151,22 +151,32 @@ def page(parameters, rows, points, noisy, quiet, spurs, commit, command):
         "The hold term of the model is fitted at 960.9375 MHz and is applied at every tone through its "
         "dependence on the held voltage and its slope.",
         "",
-        "| Tone | Frequency | Model SFDR | Model HD3 | Lane SFDR (extracted core) | Lane HD3 |",
-        "|---|---|---|---|---|---|",
+        "| Tone | Frequency | Model SFDR | Model HD3 | Lane SFDR (extracted core) | Lane HD3 | Model less lane |",
+        "|---|---|---|---|---|---|---|",
     ]
     measured = {cycles: (figures, note) for cycles, figures, note in points}
+    misses = []
     for cycles, frequency, sfdr, hd3 in rows:
         if cycles not in TABLE_CYCLES and cycles not in measured:
             continue
         if cycles in measured and measured[cycles][0]:
             lane = measured[cycles][0]
-            lane_text = f"{lane['sfdr_dbc']:.1f} dBc | {lane['hd3_dbc']:.1f} dBc"
+            difference = sfdr - lane["sfdr_dbc"]
+            lane_text = f"{lane['sfdr_dbc']:.1f} dBc | {lane['hd3_dbc']:.1f} dBc | {difference:+.1f} dB"
+            if abs(difference) > 3.0:
+                misses.append(f"{frequency / 1e6:.1f} MHz ({difference:+.1f} dB)")
         elif cycles in measured:
-            lane_text = f"failed: {measured[cycles][1]} | "
+            lane_text = f"failed: {measured[cycles][1]} | | "
         else:
-            lane_text = "not run | "
+            lane_text = "not run | | "
         lines.append(f"| {cycles} cycles | {frequency / 1e6:.1f} MHz | {sfdr:.1f} dBc | {hd3:.1f} dBc | "
                      f"{lane_text} |")
+    lane_count = sum(1 for _, figures, _ in points if figures)
+    if misses:
+        lines += ["", f"The model is more than 3 dB from the lane at {len(misses)} of {lane_count} tones: "
+                  f"{', '.join(misses)}."]
+    else:
+        lines += ["", f"The model is within 3 dB of the lane at all {lane_count} tones that ran."]
     lines += [
         "",
         "The whole sweep is drawn in `doc/figures/model_sfdr_sweep.png` (model line, lane points marked).",
