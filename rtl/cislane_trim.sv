@@ -29,23 +29,51 @@ module cislane_trim (
     // State
     // ------------------------------------------------------------------------
 
+    // trial is the code under trial, so trim leaves a flip-flop. sum is the
+    // first pass code plus the bits kept so far plus one, with the first
+    // pass code taken as 0 during the first pass.
+    typedef struct packed {
+        logic       test;
+        logic       swap;
+        logic       second_pass;
+        logic [2:0] bit_index;
+        logic [5:0] trial;
+        logic [4:0] wait_count;
+        logic [6:0] sum;
+        logic [5:0] code;
+        logic       clamp;
+        logic       done;
+    } state_t;
+
+    function automatic state_t idle();
+        state_t value;
+        value.test        = 1'b0;
+        value.swap        = 1'b0;
+        value.second_pass = 1'b0;
+        value.bit_index   = 3'd5;
+        value.trial       = 6'd32;
+        value.wait_count  = 5'd0;
+        value.sum         = 7'd1;
+        value.code        = 6'd0;
+        value.clamp       = 1'b0;
+        value.done        = 1'b0;
+        return value;
+    endfunction
+
+    state_t     state;
+    state_t     after_high;
+    state_t     after_low;
     logic       start_last;
     logic       start_rise;
-    logic       second_pass;
-    logic [2:0] bit_index;
     logic [5:0] result;
-    logic [5:0] trial;
-    logic [5:0] first_code;
-    logic [4:0] wait_count;
-
-    logic       keep;
-    logic [5:0] kept;
-    logic [5:0] next_bit;
-    logic [6:0] sum_dropped;
     logic [6:0] sum_kept;
-    logic       end_code;
+    logic       at_low_end;
+    logic       at_high_end;
 
     assign start_rise = start & ~start_last;
+
+    // The bits kept so far are the trial without the bit under trial.
+    assign result = state.trial & ~(6'd1 << state.bit_index);
 
     // The comparator is clocked late in the hold phase, once its preamplifier
     // has settled on the sample, so its decision arrives after the next clock
@@ -67,33 +95,87 @@ module cislane_trim (
     endfunction
 
     // ------------------------------------------------------------------------
-    // Decision
+    // Decision look-ahead
     // ------------------------------------------------------------------------
 
-    // A high decision means the held offset is still positive, so the bit is
-    // kept. The second pass crosses the comparator inputs and inverts the
-    // decision, so the comparator offset enters both codes with opposite sign.
-    assign keep = second_pass ? ~cmp : cmp;
-
-    // trial is a register equal to result with the bit under trial set, so
-    // trim leaves a flip-flop. cmp arrives late in the cycle, so it only
-    // selects between values that are ready from the registers.
-    assign kept     = keep ? trial : result;
-    assign next_bit = 6'd1 << (bit_index - 3'd1);
-
-    // Half-step rounding of the mean of the two pass codes: each pass floors
-    // the crossing, so the plain mean is biased down by half a step. The
-    // last code is result with bit 0 taken from the decision.
-    assign sum_dropped = {1'b0, first_code} + {1'b0, result} + 7'd1;
-    assign sum_kept    = {1'b0, first_code} + {1'b0, result} + 7'd2;
-
-    // A pass ends at code 0 when its last bit is dropped from 0, and at 63
-    // when it is kept on 62.
-    assign end_code = keep ? (result == 6'd62) : (result == 6'd0);
+    // These registers follow sum, bit_index and trial one edge late. Every
+    // read is preceded by a waiting edge (DecisionLatency is at least 1), on
+    // which those stay put, so the look-ahead is current at every read and
+    // no adder or comparison lies behind cmp.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sum_kept    <= 7'd0;
+            at_low_end  <= 1'b0;
+            at_high_end <= 1'b0;
+        end else begin
+            sum_kept    <= state.sum + (7'd1 << state.bit_index);
+            at_low_end  <= (result == 6'd0);
+            at_high_end <= (result == 6'd62);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Search sequencer
     // ------------------------------------------------------------------------
+
+    // Next state for a decision. A high decision means the held offset is
+    // still positive, so the bit is kept. The second pass crosses the
+    // comparator inputs and inverts the decision, so the comparator offset
+    // enters both codes with opposite sign. Each pass floors the crossing,
+    // so the mean of the two pass codes is rounded half up. A pass ends at
+    // code 0 when its last bit is dropped from 0, and at 63 when it is kept
+    // on 62.
+    function automatic state_t advance(input state_t     now,
+                                       input logic       high,
+                                       input logic       start_edge,
+                                       input logic [6:0] sum_if_kept,
+                                       input logic       low_end,
+                                       input logic       high_end);
+        state_t     next;
+        logic       keep;
+        logic [5:0] kept_bits;
+        next      = now;
+        keep      = now.second_pass ? ~high : high;
+        kept_bits = now.trial & ~(6'd1 << now.bit_index);
+
+        if (!now.test) begin
+            if (start_edge) begin
+                next            = idle();
+                next.test       = 1'b1;
+                next.wait_count = settle_cycles(3'd5);
+                next.code       = now.code;
+            end
+        end else if (now.wait_count != 5'd0) begin
+            next.wait_count = now.wait_count - 5'd1;
+        end else if (now.bit_index == 3'd0) begin
+            if (keep ? high_end : low_end) next.clamp = 1'b1;
+
+            if (!now.second_pass) begin
+                if (keep) next.sum = sum_if_kept;
+                next.second_pass = 1'b1;
+                next.swap        = 1'b1;
+                next.bit_index   = 3'd5;
+                next.trial       = 6'd32;
+                next.wait_count  = settle_cycles(3'd5);
+            end else begin
+                next.code = keep ? sum_if_kept[6:1] : now.sum[6:1];
+                next.test = 1'b0;
+                next.swap = 1'b0;
+                next.done = 1'b1;
+            end
+        end else begin
+            if (keep) next.sum = sum_if_kept;
+            next.trial      = (keep ? now.trial : kept_bits) | (6'd1 << (now.bit_index - 3'd1));
+            next.bit_index  = now.bit_index - 3'd1;
+            next.wait_count = settle_cycles(now.bit_index - 3'd1);
+        end
+        return next;
+    endfunction
+
+    // cmp arrives late in the cycle, so both next states are worked out from
+    // the registers and the decision only selects between them.
+    assign after_high = advance(state, 1'b1, start_rise, sum_kept, at_low_end, at_high_end);
+    assign after_low  = advance(state, 1'b0, start_rise, sum_kept, at_low_end, at_high_end);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) start_last <= 1'b0;
@@ -101,62 +183,22 @@ module cislane_trim (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            test        <= 1'b0;
-            swap        <= 1'b0;
-            second_pass <= 1'b0;
-            bit_index   <= 3'd5;
-            result      <= 6'd0;
-            trial       <= 6'd32;
-            first_code  <= 6'd0;
-            wait_count  <= 5'd0;
-            code        <= 6'd0;
-            clamp       <= 1'b0;
-            done        <= 1'b0;
-        end else if (!test) begin
-            if (start_rise) begin
-                test        <= 1'b1;
-                second_pass <= 1'b0;
-                bit_index   <= 3'd5;
-                result      <= 6'd0;
-                trial       <= 6'd32;
-                wait_count  <= settle_cycles(3'd5);
-                clamp       <= 1'b0;
-                done        <= 1'b0;
-            end
-        end else if (wait_count != 5'd0) begin
-            wait_count <= wait_count - 5'd1;
-        end else if (bit_index == 3'd0) begin
-            if (end_code) clamp <= 1'b1;
-
-            if (!second_pass) begin
-                first_code  <= {result[5:1], keep};
-                second_pass <= 1'b1;
-                swap        <= 1'b1;
-                bit_index   <= 3'd5;
-                result      <= 6'd0;
-                trial       <= 6'd32;
-                wait_count  <= settle_cycles(3'd5);
-            end else begin
-                code <= keep ? sum_kept[6:1] : sum_dropped[6:1];
-                test <= 1'b0;
-                swap <= 1'b0;
-                done <= 1'b1;
-            end
-        end else begin
-            result     <= kept;
-            trial      <= kept | next_bit;
-            bit_index  <= bit_index - 3'd1;
-            wait_count <= settle_cycles(bit_index - 3'd1);
-        end
+        if (!rst_n) state <= idle();
+        else        state <= cmp ? after_high : after_low;
     end
 
     // ------------------------------------------------------------------------
-    // Trim
+    // Outputs
     // ------------------------------------------------------------------------
+
+    assign test  = state.test;
+    assign swap  = state.swap;
+    assign code  = state.code;
+    assign clamp = state.clamp;
+    assign done  = state.done;
 
     // Mission mode (test low) takes the fuses, also after done. The result
     // stays on code for the fuses until the next search or reset.
-    assign trim = test ? trial : fuse;
+    assign trim = test ? state.trial : fuse;
 
 endmodule
