@@ -41,6 +41,15 @@ build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Controller testbenches in Icarus, and the controller through the stock flow
+.PHONY: logic flow
+
+logic: build/python.stamp
+	$(PYTHON) -m cislane.logic_bench
+
+flow: build/python.stamp
+	flow/run.sh build/flow
+
 # ----------------------------------------------------------------------------
 # Layout of the buffer core
 # ----------------------------------------------------------------------------
