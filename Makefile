@@ -37,9 +37,9 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: build/rtl/cislane_trim.vvp
 
-build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv
+build/rtl/cislane_trim.vvp: rtl/cislane_trim.sv rtl/cislane_trim_select.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # Controller testbenches in Icarus, and the controller through the stock flow
 .PHONY: logic flow

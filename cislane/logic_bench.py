@@ -10,7 +10,7 @@ from pathlib import Path
 
 from cislane.spectrum import MeasurementError
 
-RTL = "rtl/cislane_trim.sv"
+RTL = ["rtl/cislane_trim.sv", "rtl/cislane_trim_select.sv"]
 
 # Each testbench: its sources after the RTL, and the figures it must print
 TESTBENCHES = {
@@ -65,8 +65,8 @@ def run(command, log):
 
 def run_testbench(root, folder, top, sources):
     compiled = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(compiled), str(root / RTL)]
-        + [str(root / source) for source in sources], folder / f"{top}.compile.log")
+    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(compiled)]
+        + [str(root / source) for source in RTL + sources], folder / f"{top}.compile.log")
     return run(["vvp", "-n", str(compiled)], folder / f"{top}.log")
 
 

@@ -63,6 +63,8 @@ module cislane_trim (
     state_t     state;
     state_t     after_high;
     state_t     after_low;
+    state_t     next_state;
+    logic [19:0] decided;
     logic       start_last;
     logic       start_rise;
     logic [5:0] result;
@@ -173,9 +175,20 @@ module cislane_trim (
     endfunction
 
     // cmp arrives late in the cycle, so both next states are worked out from
-    // the registers and the decision only selects between them.
+    // the registers and the decision only selects between them. Only trial,
+    // sum, code and clamp depend on it.
     assign after_high = advance(state, 1'b1, start_rise, sum_kept, at_low_end, at_high_end);
     assign after_low  = advance(state, 1'b0, start_rise, sum_kept, at_low_end, at_high_end);
+
+    assign next_state = {after_low.test, after_low.swap, after_low.second_pass, after_low.bit_index,
+                         decided[19:14], after_low.wait_count, decided[13:0], after_low.done};
+
+    cislane_trim_select #(.Width(20)) decision_select (
+        .select (cmp),
+        .high   ({after_high.trial, after_high.sum, after_high.code, after_high.clamp}),
+        .low    ({after_low.trial, after_low.sum, after_low.code, after_low.clamp}),
+        .chosen (decided)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) start_last <= 1'b0;
@@ -184,7 +197,7 @@ module cislane_trim (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) state <= idle();
-        else        state <= cmp ? after_high : after_low;
+        else        state <= next_state;
     end
 
     // ------------------------------------------------------------------------
@@ -199,6 +212,11 @@ module cislane_trim (
 
     // Mission mode (test low) takes the fuses, also after done. The result
     // stays on code for the fuses until the next search or reset.
-    assign trim = test ? state.trial : fuse;
+    cislane_trim_select #(.Width(6)) trim_select (
+        .select (state.test),
+        .high   (state.trial),
+        .low    (fuse),
+        .chosen (trim)
+    );
 
 endmodule
