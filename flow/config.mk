@@ -6,12 +6,18 @@ export DESIGN_NAME     = cislane_trim
 export DESIGN_NICKNAME = cislane_trim
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES   = $(CISLANE_ROOT)/rtl/cislane_trim.sv
+export VERILOG_FILES   = $(CISLANE_ROOT)/rtl/cislane_trim.sv \
+                         $(CISLANE_ROOT)/rtl/cislane_trim_select.sv
 export SDC_FILE        = $(CISLANE_ROOT)/flow/constraint.sdc
 export CISLANE_SDC     = $(CISLANE_ROOT)/flow/constraint.sdc
 
 # The built-in Verilog reader refuses return in a function
 export SYNTH_HDL_FRONTEND = slang
+
+# Both late selects stay whole modules, so that synthesis cannot fold cmp
+# and test into the logic ahead of them (slang names each instance's copy).
+export SYNTH_KEEP_MODULES = cislane_trim_select$$cislane_trim.decision_select \
+                            cislane_trim_select$$cislane_trim.trim_select
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -20,8 +26,11 @@ export SYNTH_HDL_FRONTEND = slang
 # The stock flow repairs one corner unless both are loaded. SLOW_LIB_FILES and
 # FAST_LIB_FILES keep the platform's 1.08 V 125 C and 1.32 V -40 C views.
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN  = 0.05
+
+# The repair times estimated wires, which came out about 0.15 ns more
+# hopeful than the extracted layout at the slow corner.
+export SETUP_SLACK_MARGIN = 0.15
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement
@@ -29,6 +38,15 @@ export SETUP_SLACK_MARGIN = 0.02
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
+
+# Pins on the left and right edges met the via stacks from the Metal1 rails
+# to the ring, and one clk route stayed 0.3 um from a VDD stack on Metal3
+# through every stubborn-tile iteration, so pins go on the top and bottom.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
+# Outputs leave their select gate without a port buffer, because trim has
+# under 1 ns to reach the lane and the lane pins are close.
+export BUFFER_PORTS_ARGS = -inputs
 
 # The platform's tracks miss the cell grid, so Metal1 to Metal5 get the
 # cells' own pitches and global routing a layer adjustment of 0.3.

@@ -56,6 +56,12 @@ set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 # 1 ns after the rising one, because bits 1 and 0 are decided on that sample.
 set_output_delay -clock clk -max [expr {$clk_period / 2}] [get_ports {trim[*]}]
 
+# test switches trim between the fuses and the trial only at start and at
+# done. The first trial is read 12 cycles after start, and after done the
+# lane is in mission mode, so that path gets two periods.
+set_multicycle_path -setup 2 -from [get_cells test*] -to [get_ports {trim[*]}]
+set_multicycle_path -hold  1 -from [get_cells test*] -to [get_ports {trim[*]}]
+
 # test and swap change only where a bit-5 trial begins, which is read 12
 # cycles later, and code, clamp and done are read by the tester after done,
 # so these get the period less 0.5 ns for the wiring and the receiving

@@ -40,7 +40,7 @@ results="$work/results/ihp-sg13g2/cislane_trim/base"
 
 for corner in slow fast; do
   CISLANE_CORNER=$corner CISLANE_ODB="$results/6_final.odb" CISLANE_ROOT="$root" \
-  CISLANE_REPORT="$work/slack_$corner.rpt" \
+  CISLANE_REPORT="$work/slack_$corner.rpt" CISLANE_SPEF="$work/slack_$corner.spef" \
     openroad -no_init -no_splash -exit "$root/flow/slack.tcl" > "$work/slack_$corner.log" 2>&1 || {
       tail -n 20 "$work/slack_$corner.log"
       echo "timing at $corner failed, see $work/slack_$corner.log"

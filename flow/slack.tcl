@@ -10,12 +10,17 @@ set libraries [dict create \
 read_liberty [dict get $libraries $::env(CISLANE_CORNER)]
 read_db $::env(CISLANE_ODB)
 
-# Parasitics from the routed wires with the platform's extraction rules
+set ::clock_tree_built 1
+source $::env(CISLANE_ROOT)/flow/constraint.sdc
+
+# Parasitics from the routed wires with the platform's extraction rules. They
+# are read back from SPEF after the SDC, because a load set after an
+# extraction in the same session is timed wrongly.
 source $platform/setRC.tcl
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
-set ::clock_tree_built 1
-source $::env(CISLANE_ROOT)/flow/constraint.sdc
+write_spef $::env(CISLANE_SPEF)
+read_spef $::env(CISLANE_SPEF)
 
 # ----------------------------------------------------------------------------
 # Report

@@ -71,6 +71,7 @@ module cislane_trim (
     logic [6:0] sum_kept;
     logic       at_low_end;
     logic       at_high_end;
+    logic       reading;
 
     assign start_rise = start & ~start_last;
 
@@ -116,6 +117,13 @@ module cislane_trim (
         end
     end
 
+    // reading is high in the cycle that ends with a read, so the wait count
+    // is decoded a cycle early.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reading <= 1'b0;
+        else        reading <= after_low.test && after_low.wait_count == 5'd0;
+    end
+
     // ------------------------------------------------------------------------
     // Search sequencer
     // ------------------------------------------------------------------------
@@ -130,6 +138,7 @@ module cislane_trim (
     function automatic state_t advance(input state_t     now,
                                        input logic       high,
                                        input logic       start_edge,
+                                       input logic       read_edge,
                                        input logic [6:0] sum_if_kept,
                                        input logic       low_end,
                                        input logic       high_end);
@@ -147,7 +156,7 @@ module cislane_trim (
                 next.wait_count = settle_cycles(3'd5);
                 next.code       = now.code;
             end
-        end else if (now.wait_count != 5'd0) begin
+        end else if (!read_edge) begin
             next.wait_count = now.wait_count - 5'd1;
         end else if (now.bit_index == 3'd0) begin
             if (keep ? high_end : low_end) next.clamp = 1'b1;
@@ -177,8 +186,8 @@ module cislane_trim (
     // cmp arrives late in the cycle, so both next states are worked out from
     // the registers and the decision only selects between them. Only trial,
     // sum, code and clamp depend on it.
-    assign after_high = advance(state, 1'b1, start_rise, sum_kept, at_low_end, at_high_end);
-    assign after_low  = advance(state, 1'b0, start_rise, sum_kept, at_low_end, at_high_end);
+    assign after_high = advance(state, 1'b1, start_rise, reading, sum_kept, at_low_end, at_high_end);
+    assign after_low  = advance(state, 1'b0, start_rise, reading, sum_kept, at_low_end, at_high_end);
 
     assign next_state = {after_low.test, after_low.swap, after_low.second_pass, after_low.bit_index,
                          decided[19:14], after_low.wait_count, decided[13:0], after_low.done};
