@@ -65,6 +65,9 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# buf_8 in the tree shortens the clock latency, which trim pays in full.
+export CTS_BUF_LIST     = sg13g2_buf_8
+
 # Timing is repaired after the tree with the SDC read again, so that the
 # port delays are taken against the propagated clock.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -63,10 +63,12 @@ set_multicycle_path -setup 2 -from [get_cells test*] -to [get_ports {trim[*]}]
 set_multicycle_path -hold  1 -from [get_cells test*] -to [get_ports {trim[*]}]
 
 # test and swap change only where a bit-5 trial begins, which is read 12
-# cycles later, and code, clamp and done are read by the tester after done,
-# so these get the period less 0.5 ns for the wiring and the receiving
-# register.
-set_output_delay -clock clk -max 0.5 [get_ports {test swap code[*] clamp done}]
+# cycles later, so they get the period.
+set_output_delay -clock clk -max 0.0 [get_ports {test swap}]
+
+# code, clamp and done are read by the tester after done, and get the period
+# less 0.5 ns for its wiring and register.
+set_output_delay -clock clk -max 0.5 [get_ports {code[*] clamp done}]
 
 # The lane pins are not clocked, so nothing is required early.
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -29,9 +29,11 @@ module cislane_trim (
     // State
     // ------------------------------------------------------------------------
 
-    // trial is the code under trial, so trim leaves a flip-flop. sum is the
-    // first pass code plus the bits kept so far plus one, with the first
-    // pass code taken as 0 during the first pass.
+    // trial is the code under trial, so trim leaves a flip-flop. It is reset
+    // to 0, which trim does not show, because a flip-flop set to 1 costs an
+    // inverter on the way to the pin. sum is the first pass code plus the
+    // bits kept so far plus one, with the first pass code taken as 0 during
+    // the first pass.
     typedef struct packed {
         logic       test;
         logic       swap;
@@ -51,7 +53,7 @@ module cislane_trim (
         value.swap        = 1'b0;
         value.second_pass = 1'b0;
         value.bit_index   = 3'd5;
-        value.trial       = 6'd32;
+        value.trial       = 6'd0;
         value.wait_count  = 5'd0;
         value.sum         = 7'd1;
         value.code        = 6'd0;
@@ -60,18 +62,18 @@ module cislane_trim (
         return value;
     endfunction
 
-    state_t     state;
-    state_t     after_high;
-    state_t     after_low;
-    state_t     next_state;
+    state_t      state;
+    state_t      after_high;
+    state_t      after_low;
+    state_t      next_state;
     logic [19:0] decided;
-    logic       start_last;
-    logic       start_rise;
-    logic [5:0] result;
-    logic [6:0] sum_kept;
-    logic       at_low_end;
-    logic       at_high_end;
-    logic       reading;
+    logic        start_last;
+    logic        start_rise;
+    logic [5:0]  result;
+    logic [6:0]  sum_kept;
+    logic        at_low_end;
+    logic        at_high_end;
+    logic        reading;
 
     assign start_rise = start & ~start_last;
 
@@ -153,6 +155,7 @@ module cislane_trim (
             if (start_edge) begin
                 next            = idle();
                 next.test       = 1'b1;
+                next.trial      = 6'd32;
                 next.wait_count = settle_cycles(3'd5);
                 next.code       = now.code;
             end
