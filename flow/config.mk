@@ -25,7 +25,7 @@ export SYNTH_KEEP_MODULES = cislane_trim_select$$cislane_trim.decision_select \
 
 # The stock flow repairs one corner unless both are loaded. SLOW_LIB_FILES and
 # FAST_LIB_FILES keep the platform's 1.08 V 125 C and 1.32 V -40 C views.
-export CORNERS           = slow fast
+export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 
 # The repair times estimated wires, which came out about 0.15 ns more
@@ -45,7 +45,7 @@ export PLACE_DENSITY    = 0.60
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Outputs leave their select gate without a port buffer, because trim has
-# under 1 ns to reach the lane and the lane pins are close.
+# under 1 ns to reach the lane.
 export BUFFER_PORTS_ARGS = -inputs
 
 # The platform's tracks miss the cell grid, so Metal1 to Metal5 get the
@@ -53,8 +53,7 @@ export BUFFER_PORTS_ARGS = -inputs
 export MAKE_TRACKS   = $(CISLANE_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(CISLANE_ROOT)/flow/fastroute.tcl
 
-# Decap cells left out of the fill, because placed before detailed routing
-# only the plain fillers stayed clean.
+# Fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ----------------------------------------------------------------------------

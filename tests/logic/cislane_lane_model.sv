@@ -4,11 +4,11 @@
 
 `timescale 1ns / 1ps
 
-// Offsets are in sixteenths of a trim step, and lane_offset is the held offset
-// at the mid-scale code 32. The held offset is sampled on the
-// falling clk edge and its decision reaches cmp 0.1 ns after the next rising
-// edge, so the controller can read it one cycle after that edge at the
-// earliest. A code read any earlier still sees the previous decision.
+// Offsets are in sixteenths of a trim step, and lane_offset is the held
+// offset at the mid-scale code 32. The held offset is sampled on the falling
+// clk edge and its decision reaches cmp 0.1 ns after the next rising edge, so
+// the controller can read it one cycle after that edge at the earliest. A
+// code read any earlier still sees the previous decision.
 module cislane_lane_model #(
     parameter int Step = 16
 ) (
