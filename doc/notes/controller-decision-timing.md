@@ -12,5 +12,5 @@ Fix, with every trial on the same clk edge as before (testbench cases signed_*):
 - sum plus the bit under trial, whether the kept bits are 0 or 62, and whether the next edge is a read are registered one edge ahead. Every read follows a waiting edge, on which the state does not move, so they are current at the read.
 - The sequencer works out its next state for a high and for a low decision from the registers, and cmp only selects between the two.
 
-Synthesis still folded the select into the logic ahead of it, and cmp to clamp missed by 0.26 ns.
+Synthesis still folded the select into the logic ahead of it, and cmp to clamp missed by 0.26 ns after routing (read with the first flow/slack.tcl, which was about 0.16 ns hopeful, doc/notes/controller-slack-extraction.md).
 The select is therefore a module of its own (rtl/cislane_trim_select.sv) that the flow keeps whole (SYNTH_KEEP_MODULES), and the same module drives trim from test, so cmp and test reach each register or pin through a single mux.

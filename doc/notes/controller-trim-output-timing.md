@@ -6,12 +6,12 @@ In the controller as signed off, trim was decoded from the state after the regis
 
 Fix, in steps, with the figures of worst trim slack at the slow corner:
 
-| Change | trim slack |
-|---|---|
-| trim decoded from the state (signed-off RTL) | -0.48 ns, before routing |
-| trial and test registers, mux after them | -0.19 ns |
-| mux in a module the flow keeps whole, no output buffer on the pins, test to trim over two periods | -0.05 to -0.11 ns |
-| trial reset to 0 instead of 32, buf_8 in the clock tree, SETUP_SLACK_MARGIN 0.15 ns | +0.04 ns |
+| Change | trim slack | Read from |
+|---|---|---|
+| trim decoded from the state (signed-off RTL) | -0.48 ns | the flow's report after the clock tree |
+| trial and test registers, mux after them | -0.19 ns | routed layout, first flow/slack.tcl (about 0.16 ns hopeful) |
+| mux in a module the flow keeps whole, no output buffer on the pins, test to trim over two periods | -0.05 to -0.11 ns | routed layout, SPEF read back |
+| trial reset to 0 instead of 32, buf_8 in the clock tree, SETUP_SLACK_MARGIN 0.15 ns | +0.04 ns | routed layout, SPEF read back |
 
 test only switches trim between fuse and trial at start and done, the first trial is read 12 cycles after start, and the lane is in mission mode after done, so the path from test to trim has two periods (set_multicycle_path in flow/constraint.sdc).
 About 0.4 ns of the 1 ns goes to the clock tree and 0.33 ns to the flip-flop, so trim keeps little margin at the slow corner whatever the logic.
