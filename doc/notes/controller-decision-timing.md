@@ -3,7 +3,7 @@
 The first flow run of the controller missed setup at the slow corner (1.08 V, 125 C, 5% derate) by 0.64 ns after the clock tree, on paths from cmp to code and clamp.
 cmp changes 1.1 to 1.3 ns after the rising clk edge (datasheet, cmp pin), so the SDC gives it 1.4 ns, which leaves about 0.6 ns for the logic behind it.
 In the controller as signed off, cmp fed the rounding adder (first pass code plus last code plus one) and the clamp comparisons, and synthesis placed it at the carry input of the adder, about seven gates from the registers.
-A register-to-register path through the same adder, from the first pass code to code, also missed by 0.4 ns.
+A register-to-register path into code through the same logic, from bit_index, also missed by 0.43 ns.
 
 Fix, with every trial on the same clk edge as before (testbench cases signed_*):
 
