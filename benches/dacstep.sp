@@ -50,7 +50,7 @@ cadcn holdn 0 20f
 * ----------------------------------------------------------------------------
 
 * A wait of w extra cycles reads the held sample 2(w+1) ns less 50 ps after
-* the change. The waits are 11, 9, 6, 2, 0 and 0 cycles for bits 5 to 0.
+* the change. The waits are 11, 9, 6, 2, 1 and 1 cycles for bits 5 to 0.
 .control
 save v(holdp) v(holdn)
 tran 50p 266n
@@ -61,10 +61,10 @@ meas tran waitedjump find held at=33.95n
 meas tran latejump   find held at=39.95n
 meas tran before     find held at=73.95n
 meas tran early0     find held at=75.95n
-meas tran waited0    find held at=75.95n
+meas tran waited0    find held at=77.95n
 meas tran late0      find held at=103.95n
 meas tran early1     find held at=107.95n
-meas tran waited1    find held at=107.95n
+meas tran waited1    find held at=109.95n
 meas tran late1      find held at=135.95n
 meas tran early2     find held at=139.95n
 meas tran waited2    find held at=143.95n

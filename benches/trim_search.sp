@@ -61,7 +61,7 @@ cadcn holdn 0 20f
 
 .control
 save v(holdp) v(holdn) v(cmp) v(test) v(swap) v(done) v(clamp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 170n
+tran 100p 178n
 linearize
 wrdata trace.txt v(holdp) v(holdn) v(cmp) v(test) v(swap) v(done) v(clamp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

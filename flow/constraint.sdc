@@ -52,8 +52,8 @@ set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 # Outputs
 # ----------------------------------------------------------------------------
 
-# trim must be at the lane before its sampling edge, the falling clk edge
-# 1 ns after the rising one, because bits 1 and 0 are decided on that sample.
+# trim must be at the lane before the falling clk edge 1 ns after the rising
+# one, so the DAC has at least a whole cycle before the earliest trial read.
 set_output_delay -clock clk -max [expr {$clk_period / 2}] [get_ports {trim[*]}]
 
 # test switches trim between the fuses and the trial only at start and at

@@ -87,15 +87,17 @@ module cislane_trim (
 
     // Extra cycles before a trial is read. The followers' self-heating leaves
     // a tail of several nanoseconds after each code step, in proportion to
-    // the step, so the larger steps wait longer.
+    // the step, so the larger steps wait longer. Bits 1 and 0 wait one cycle
+    // too, because at the slow corner trim reaches the lane only about 0.1 ns
+    // before the first sampling edge after its change.
     function automatic logic [4:0] settle_cycles(input logic [2:0] index);
         case (index)
             3'd5:    return 5'd11 + DecisionLatency;
             3'd4:    return 5'd9 + DecisionLatency;
             3'd3:    return 5'd6 + DecisionLatency;
             3'd2:    return 5'd2 + DecisionLatency;
-            3'd1:    return 5'd0 + DecisionLatency;
-            default: return 5'd0 + DecisionLatency;
+            3'd1:    return 5'd1 + DecisionLatency;
+            default: return 5'd1 + DecisionLatency;
         endcase
     endfunction
 

@@ -1,8 +1,11 @@
 // ============================================================================
-// cislane_trim_signed.sv      Trim controller as signed off at bfe964a
+// cislane_trim_signed.sv      Reference copy of the earlier trim controller
 // ============================================================================
 
 `timescale 1ns / 1ps
+
+// The controller of commit bfe964a, one register per state and trim decoded
+// after them, with bits 1 and 0 given the one-cycle wait of the current design.
 
 module cislane_trim_signed (
     input  logic       clk,
@@ -56,8 +59,8 @@ module cislane_trim_signed (
             3'd4:    return 5'd9 + DecisionLatency;
             3'd3:    return 5'd6 + DecisionLatency;
             3'd2:    return 5'd2 + DecisionLatency;
-            3'd1:    return 5'd0 + DecisionLatency;
-            default: return 5'd0 + DecisionLatency;
+            3'd1:    return 5'd1 + DecisionLatency;
+            default: return 5'd1 + DecisionLatency;
         endcase
     endfunction
 

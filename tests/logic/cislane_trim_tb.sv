@@ -243,10 +243,10 @@ module cislane_trim_tb;
             @(posedge clk);
             count++;
         end
-        check(signed_done === 1'b1, "signed-off controller did not finish");
+        check(signed_done === 1'b1, "reference controller did not finish");
         repeat (4) @(posedge clk);
         #0.3 compare_signed = 1'b0;
-        check(mismatches == 0, $sformatf("%0d cycles differ from the signed-off controller", mismatches));
+        check(mismatches == 0, $sformatf("%0d cycles differ from the reference controller", mismatches));
         stuck = 1'b0;
     endtask
 
@@ -259,7 +259,7 @@ module cislane_trim_tb;
         search("odd_even", -35, 22, 1, 0, 1'b0, cycles);
         search("odd_odd", 70, -19, 1, 1, 1'b0, cycles);
         search("centre", 3, 2, -1, -1, 1'b0, reference_cycles);
-        check(reference_cycles == 80, $sformatf("search took %0d cycles, expected 80", reference_cycles));
+        check(reference_cycles == 84, $sformatf("search took %0d cycles, expected 84", reference_cycles));
 
         // Ends of the range
         search("range_high", 800, 5, 1, 1, 1'b1, cycles);
