@@ -194,7 +194,8 @@ Every port is a VDD logic signal.
        returns the controller to idle
    * - start
      - in
-     - Starts a trim when sampled high, from idle or after a finished trim
+     - A rising edge, sampled on clk, starts a trim from idle or after a
+       finished trim. A rising edge during a trim is ignored
    * - cmp
      - in
      - Comparator decision from the lane
@@ -209,8 +210,8 @@ Every port is a VDD logic signal.
      - Drives the lane's swap pin. Asserted during the second pass
    * - trim[5:0]
      - out
-     - Drives trim5 to trim0. The trial code during a search, the result
-       after it, fuse while idle
+     - Drives trim5 to trim0. The trial code during a trim, fuse otherwise,
+       also after done
    * - code[5:0]
      - out
      - Rounded mean of the two pass codes, held for the fuses
@@ -219,7 +220,8 @@ Every port is a VDD logic signal.
      - Asserted when either pass ends at code 0 or 63
    * - done
      - out
-     - Asserted when the result is on code
+     - Asserted when the result is on code. code, clamp and done are held
+       until the next start edge or reset
 
 3 Operating conditions
 ----------------------
@@ -727,24 +729,27 @@ with the clock running at 500 MHz:
 1. Short inp and inn at the 1.4 V common mode, each through 50 ohm.
 2. Release rst_n with the fuses blank (code 0). The idle controller passes
    fuse to trim.
-3. Assert start for one rising clk edge. The controller asserts test, which
+3. Raise start. Its rising edge, sampled on clk, starts the trim, and a
+   second edge during the trim is ignored. The controller asserts test, which
    switches on the comparator's preamplifier tail and starts clkc, and begins
    the first pass with swap low.
 4. The first pass sets bits 5 to 0 in turn by successive approximation. Each
    trial code is held for the waits in the table below, because the
    followers' self-heating settles with a time constant of about 9 ns after a
-   code step, and a high decision keeps the bit. A pass takes 40 cycles.
+   code step, and a high decision keeps the bit. A pass takes 42 cycles.
 5. The second pass repeats the search with swap high, so the comparator
    inputs are crossed, and with the decision inverted, so the comparator
    offset enters the two pass codes with opposite sign.
-6. code is the mean of the two pass codes, rounded half up, so the
-   floor errors of the two passes cancel. done is asserted 80 cycles
-   (160 ns) after start, test and swap fall, and trim shows code.
+6. code is the mean of the two pass codes plus a half step, rounded down.
+   Where the two pass codes are equal the rounding does not help, so the
+   quantization left in code spreads over a whole step (finding M1 of the
+   design review). done is asserted 84 cycles (168 ns) after the start edge,
+   test and swap fall, and trim follows fuse again.
 7. Read clamp. When it is high a pass ended at code 0 or 63, the offset is
    out of the trim range, and the lane is rejected.
 8. Read code[5:0] from the code pins and burn it into the fuses.
-9. Assert rst_n. In mission mode the idle controller passes fuse to trim, so
-   the lane runs on the fused code.
+9. In mission mode the controller passes fuse to trim, after done as well
+   as after a reset, so the lane runs on the fused code.
 
 The waits of each trial are given in the following table, counted from the
 rising clk edge that sets the trial code.
@@ -768,13 +773,16 @@ rising clk edge that sets the trial code.
      - 4 cycles (8 ns)
      - 5 ns
    * - 1
-     - 2 cycles (4 ns)
-     - 1 ns
+     - 3 cycles (6 ns)
+     - 3 ns
    * - 0
-     - 2 cycles (4 ns)
-     - 1 ns
+     - 3 cycles (6 ns)
+     - 3 ns
 
-The decision read on a rising edge belongs to the sample taken one and a half
+Bits 1 and 0 wait one cycle although their steps settle within a cycle,
+because at the slow corner the routed controller puts trim at the lane about
+0.9 ns after the clk edge, about 0.1 ns before the first sampling edge (finding
+L1 of the design review). The decision read on a rising edge belongs to the sample taken one and a half
 cycles before it, because cmp changes about 2.1 ns after its sample. The held
 offset after trim is that of rows offset_trimmed and offset_corner
 (section 4.4).
@@ -797,30 +805,78 @@ and source stays under 1.65 V (rows lv_voltage and lv_voltage_startup).
 7 Model and logic
 -----------------
 
-The Python model (numpy and scipy) takes the lane's offset, gain, bandwidth,
-noise and distortion coefficients from block simulations that its bench runs
-at the same corner. The follower is VBE(I) with the residual current left by
-the replica, the switch is Ron(v) in series with Cs, and the hold phase adds
-the signal-dependent charge and turn-off instant of the switch. The bandwidth
-and noise come from its own block runs at the same corner, and the offset from
-the trim step, the residual and the decision noise. The model predicts the
-held-sample spectrum at 960.9375 MHz, which is compared with the transistor
-figure of row sfdr_typical, and the spurs of four lanes at multiples of 500
-MHz after trim, with each lane's offset drawn from the trimmed residual and
-the decision noise. It also gives the trimmed-offset distribution with
-decision noise, which the noiseless trim transient leaves out.
+The Python model ``cislane/model.py`` (numpy and scipy) takes its parameters
+from two block decks that the model bench runs at the same corner through the
+sign-off header and netlist, with the buffer core extracted and every other
+cell from its schematic. ``benches/model_track.sp`` holds the lane in track
+and gives the follower's VBE(I) (bias current, IS and re), the residual
+admittance that the replica leaves at the follower output, the replica
+cascode's VBE(I), Ron(v) of the switch, the held-node capacitance, the input
+gain, the bandwidth, the held-node noise (.noise) and the trim step (codes 31
+and 32 from their operating points). ``benches/model_hold.sp`` drives the
+sampler with the tone at the follower outputs and gives the hold term, the
+pedestal and turn-off instant against the held voltage. The model predicts
+the held-sample spectrum at 960.9375 MHz, compared with row sfdr_typical, and
+the offset spurs of four interleaved lanes at multiples of 500 MHz, each lane's
+offset drawn with a fixed seed from a trim search with the comparator offset
+reversed, the rounded mean, the decision noise of the held nodes (.noise) and
+of the comparator, and the other residual terms of the budget. The comparator
+noise (150 uVrms), the offset sigmas and the residual terms that no block run
+gives are carried from the budget, and ``cislane/model.py`` lists them.
 
-The controller has a self-checking bench that runs it against a reference
-model, with a stuck cmp that must assert clamp and every parity of the two
-pass codes, a reset test in Icarus that fails on any output left unknown
-after reset, and a short script through the kit's stock OpenROAD flow, which
-must route with no violation and no negative slack at its slow and fast
-corners with a 5% derate. The rows of the model and the logic are given in the
-following table. Their figures are filled in after their runs.
+The parameters fitted at tt are given in the following table (model bench,
+``signoff sim`` at tt of commit c314a90).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 12 22 16
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Block deck
+   * - Follower bias, IS, re
+     - 3.456 mA, 6.22e-17 A, 3.08 ohm
+     - model_track
+   * - Residual capacitance at the follower output at 961 MHz
+     - 96.6 fF
+     - model_track
+   * - Ron at 0.57 V and its slope
+     - 35.2 ohm, 11.0 ohm/V
+     - model_track
+   * - Held-node capacitance
+     - 486 fF
+     - model_track
+   * - Bandwidth
+     - 2.90 GHz
+     - model_track
+   * - Pedestal, sampling instant after the track phase falls
+     - -48.5 mV, 78 ps
+     - model_hold
+   * - Trim step (code 31 against 32)
+     - 0.369 mV
+     - model_track
+   * - Held-node noise (.noise estimate)
+     - 159 uVrms
+     - model_track
+
+The controller ``rtl/cislane_trim.sv`` is checked by a self-checking
+testbench in Icarus (``tests/logic/cislane_trim_tb.sv``) against a model of a
+lane whose held offset falls one step a code and a comparator whose offset
+reverses with swap. Its cases cover every parity of the two pass codes, cmp
+stuck high and stuck low (clamp must be asserted), both ends of the range, a
+start edge during a trim, a reset during a trim, mission mode after done, and
+cycle-by-cycle agreement with a reference copy of the earlier controller. A
+reset test in Icarus (``tests/logic/cislane_trim_reset_tb.sv``) counts the
+outputs left x or z after reset from 72 combinations of start, cmp and clk at
+0, 1 and x. ``flow/run.sh`` takes the controller through the stock
+OpenROAD flow of ihp-sg13g2 at 500 MHz with the slow and fast Liberty corners
+and a 5% derate, and reads the routed result at each corner on its own.
+
+The rows of the model and the logic are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 26 16
 
    * - Row
      - Limit
@@ -830,45 +886,63 @@ following table. Their figures are filled in after their runs.
    * - model_sfdr, SFDR at 960.9375 MHz, stretch (dBc)
      - reported
      - tt
-     - not run
+     - 68.2 (model bench at c314a90)
      - model
    * - model_error_db, model_sfdr against sfdr_typical (dB)
      - at most 3.0
      - tt
-     - not run
-     - model
+     - 1.7 (68.2 against 66.6 dBc of run bfe964a)
+     - model, schematic cells and extracted core
    * - interleave_spur, four-lane offset spur after trim, stretch (dBFS)
      - at most -60
      - tt
-     - not run
+     - -69.5 (one seeded set of four lanes, model bench at c314a90)
      - model
-   * - logic_bench, failures of the self-checking bench
+   * - logic_bench, failures of the self-checking testbench
      - 0
      - none
-     - not run
+     - 0 (commit 0bb849a)
      - logic
    * - logic_reset, outputs x or z after reset
      - 0
      - none
-     - not run
+     - 0 (commit 0bb849a)
      - logic
    * - flow_violations, routing and DRC violations
      - 0
      - slow and fast
-     - not run
+     - 0 (commit 0bb849a)
      - flow
    * - flow_slack, worst setup or hold slack (ns)
      - at least 0
      - slow and fast
-     - not run
+     - +0.034, setup at the slow corner (commit 0bb849a)
      - flow
 
+The model meets the goal at 960.9375 MHz, but ``make records`` (commit
+310aa1c) shows that it misses the lane by 9 dB at 492 MHz (77.8 against
+68.7 dBc), because the lane's HD3 in track is nearly flat from 0.5 to 1 GHz
+while the model's replica term falls with frequency. At 960.9375 MHz the
+model's track HD3 is about 5 dB stronger than the replica bench measures, so
+the agreement there is partly two errors that offset each other
+(``doc/notes/model-sfdr-mechanisms.md``). The interleave spur of one seeded
+set of four lanes is a single draw. Over 10 000 sets drawn with decision
+noise the worst spur has a median of -65.6 dBFS, and 608 sets (6%) exceed
+-60 dBFS. The trimmed offset of one lane over 10 000 model draws has a sigma
+of 0.235 mV with decision noise, and none exceeds 1.0 mV (``doc/records.md``).
+
+The routed controller has 432 cells (43 flip-flops) on a die of 168.8 by
+168.8 um. Its setup slack is +0.034 ns at the slow corner, and trim reaches
+the pin about 0.9 ns after the clk edge there, which is why bits 1 and 0 wait
+one cycle (section 5).
+
 The model's SFDR sweep and its trimmed-offset distribution are shown in the
-two figures below, drawn after the model's run.
+two figures below, both from ``make records`` at commit 310aa1c.
 
 .. figure:: figures/model_sfdr_sweep.png
 
-   SFDR of the model against the transistor points of the lane bench.
+   SFDR of the model against the lane at three tones (model; lane points from
+   the schematic cells around the extracted core).
 
 .. figure:: figures/trimmed_offset_distribution.png
 
@@ -946,21 +1020,6 @@ figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
      - 0.45 to 0.81 ns at ss, 27 C, 1.2 V, and no operating point for
        sample 2
      - at most 0.7 ns in every sample
-   * - model_error_db and model
-     - The Python model of the lane and the four-lane interleave is not
-       built
-     - within 3 dB of sfdr_typical
-   * - logic_bench, logic_reset
-     - The controller's self-checking bench and its Icarus reset test are
-       not built
-     - 0 failures, 0 unknown outputs
-   * - flow_violations, flow_slack
-     - The controller's OpenROAD flow script is not built
-     - 0 violations, no negative slack
-   * - fault_model, fault_logic
-     - The planted circuit fault that moves a figure of the model and the
-       planted logic fault are not built
-     - one each
    * - replica_hd3 (stretch)
      - -20.0 dB at tt (-71.0 dBc joined, -91.1 dBc open). The replica
        cancels the collector current swing but the follower's HD3 is worse
@@ -980,6 +1039,14 @@ figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
        and with bcs passives at low supplies (crossed-corner run of commit
        b903ccf)
      - at most 0.075 mV
+   * - comp_tail_driver
+     - The preamplifier's 200u tail switch takes its gate from a latch node
+       of the enable level shifter with a 0.5u pull-up, and the inverter after
+       that latch drives nothing. An inverter driving the switch was run and
+       taken out again, because it redraws the samples and one new draw had
+       no operating point in the trim search deck
+       (``doc/notes/comparator-tail-driver.md``)
+     - a driven tail switch gate
    * - cpu_budget
      - signoff/cislane.toml took 67 minutes on 8 cores in the run of bfe964a
        (72 in the run of 349da60), with 513 CPU minutes of bench time, 419 of

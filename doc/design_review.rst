@@ -30,7 +30,8 @@ the covering file.
      - PMOS input pair of at least 7 um2 per device (offset sigma at most
        1.4 mV), and clamp when a pass ends at code 0 or 63.
      - ``benches/comp.sp`` (row comp_offset), ``cislane/trim_bench.py``
-       (pass codes, clamp, row trim_clamp)
+       (pass codes, clamp, row trim_clamp), cmp stuck high and low in
+       ``tests/logic/cislane_trim_tb.sv`` (row logic_bench)
    * - D2
      - The area draw scales re with IS, so the pre-trim sigma is 1.7 mV, not
        the 1.2 mV first budgeted.
@@ -44,7 +45,8 @@ the covering file.
      - Step 2 Iu (VT/I + re/N), Iu near 15 uA, rounded mean of the pass codes,
        10 ns wait after the two largest trial steps.
      - ``cislane/trim_bench.py`` (row trim_step), ``benches/dacstep.sp``
-       (row dac_settling), ``rtl/cislane_trim.sv``
+       (row dac_settling), every parity of the two pass codes in
+       ``tests/logic/cislane_trim_tb.sv`` (row logic_bench)
    * - D4
      - An lv NMOS comparator at a 0.51 V held common mode starts in weak
        inversion at ss and takes 1 to 5 ns against a 0.8 ns window.
@@ -72,7 +74,8 @@ the covering file.
      - moderate
      - Residual budget carries decision noise. The trim transient is
        noiseless, so the model carries this term.
-     - not built yet (model), listed in ``signoff/pending``
+     - ``cislane/model.py`` (trimmed-offset distribution with decision
+       noise in ``doc/records.md``, lane offsets of row interleave_spur)
    * - D8
      - A trim run is about 80 cycles, and 50 runs at 1.5 minutes each missed
        the CI budget.
@@ -187,12 +190,56 @@ their covering files are given in the following table.
      - ``benches/replica.sp`` (swing with the replica joined and open, row
        replica_hd3)
 
+The model, the controller's flow and a review of the comparator's enable
+path added the findings M1, L1 and C1, given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Both passes end on the floor of their own target, so with a small
+       comparator offset the two codes are equal and the rounded mean leaves
+       up to a whole step (0.37 mV at tt), not the half step of the budget.
+     - budget
+     - None in the design. The model's trim search follows the controller,
+       so its trimmed-offset distribution carries the whole-step term.
+     - ``cislane/model.py``, ``doc/records.md``,
+       ``doc/notes/trim-quantization-model.md``
+   * - L1
+     - At the slow Liberty corner the routed controller puts trim at the lane
+       0.90 ns after the clk edge, about 0.1 ns before the sampling edge on
+       which bits 1 and 0 were decided. The trim bench drives trim through
+       10 ps bridges and cannot show it.
+     - serious
+     - trial and test registered, trim from a small select module, and one
+       wait cycle for bits 1 and 0, so every trial has at least a whole cycle
+       after its change.
+     - ``flow/run.sh`` (row flow_slack with a 1 ns output delay on trim),
+       ``tests/logic/cislane_trim_tb.sv`` (row logic_bench),
+       ``benches/dacstep.sp`` (row dac_settling at the new waits)
+   * - C1
+     - The comparator's 200u tail switch takes its gate from a latch node of
+       the enable level shifter with a 0.5u pull-up, and the inverter after
+       that latch drives nothing.
+     - moderate
+     - An inverter driving the tail switch was built and run, and taken out
+       again because its devices redraw the samples and one new draw had no
+       operating point in the search deck. Open.
+     - ``doc/notes/comparator-tail-driver.md``, row comp_tail_driver in
+       ``signoff/pending``
+
 2 Status
 --------
 
 The clean-clone sign-off run of commit 349da60 (buffer core extracted, other
-cells from their schematics) gave the following status for the tests of each
-finding.
+cells from their schematics) and, for the model and the controller, the runs
+named in the rows gave the following status for the tests of each finding.
 
 .. list-table::
    :header-rows: 1
@@ -201,12 +248,15 @@ finding.
      - Status
    * - D1
      - Open. The rebuilt comparator's offset sigma is 1.66 mV against 1.4 mV,
-       but no pass clamps in any sample at any corner.
+       but no pass clamps in any sample at any corner. The logic bench's
+       stuck cases assert clamp (row logic_bench, commit 0bb849a).
    * - D2
      - Reported: pre-trim sigma 2.37 mV at tt over 10 seeds.
    * - D3
      - Partly met. The settling at the controller's waits is 0.073 mV at tt,
-       and the averaged code is rounded. The step across the major carry
+       and the logic bench checks the rounded mean for every parity of the
+       two pass codes, although the rounding bounds the quantization at a
+       whole step, not half (M1). The step across the major carry
        spreads from 0.195 to 0.574 mV over the corners, all slow_hot samples
        over 0.4 mV, because VT, the follower sinks below saturation, the hold
        gain and the npn13G2's emitter resistance all move it the same way
@@ -220,7 +270,9 @@ finding.
      - Met: start-up branch at 1.1e-5 % of the core current, and the planted
        fault fails row startup.
    * - D7
-     - Not built (model).
+     - Met in the model: over 10 000 draws with decision noise the trimmed
+       offset has a sigma of 0.235 mV and none exceeds 1.0 mV (``make
+       records`` at commit 310aa1c).
    * - D8
      - Open. Row cpu_budget in ``signoff/pending`` gives the run time.
    * - D9
@@ -266,3 +318,13 @@ finding.
        tt), but the follower's HD3 is worse joined than open. The likely cause,
        not yet confirmed by a run, is the doubled replica current modulating
        the emitter resistance of Q2 (``doc/notes/replica-sizing.md``).
+   * - M1
+     - Recorded. The model's trim search carries the whole-step quantization
+       (+0.092 mV mean, 0.368 mV largest at tt without other terms), and the
+       trim bench's offsets after trim include it.
+   * - L1
+     - Met in the design: trim reaches the pin 0.9 ns after the clk edge at
+       the slow corner (row flow_slack +0.034 ns), and bits 1 and 0 wait one
+       cycle, so every trial has at least 2 ns after trim arrives.
+   * - C1
+     - Open (row comp_tail_driver in ``signoff/pending``).

@@ -31,7 +31,7 @@ Every figure below comes from the clean-clone sign-off run (`.ci/run`) of commit
 Its reports are the `report.json`, `spec/table.md` and `spec/values.csv` of each configuration in `build/signoff/`.
 The source column says what was simulated: "schematic, extracted core" is every cell of the lane from its schematic around the extracted buffer core (Magic's capacitances, parallel MOS fingers merged), "extracted" is the buffer core alone from its extraction, and "schematic" is the comparator bench, which holds no buffer.
 The corners are tt, slow_cold, slow_hot, fast_cold and fast_hot, and the mismatch rows use 10 fixed seeds at each of their corners.
-No figure comes from the model yet.
+The rows of the model, the controller's bench and its flow come from `signoff sim` runs of the benches model (commit c314a90), logic and flow (commit 0bb849a), named in the table.
 The specification's rows and goal, locked in `signoff/cislane.limits.toml` and `signoff/cislane_buffer.limits.toml`, are given in the following table.
 
 | Row | Limit | Figure | Run | Source | Status |
@@ -51,13 +51,13 @@ The specification's rows and goal, locked in `signoff/cislane.limits.toml` and `
 | offset_pretrim_sigma (reported, stretch) | none | 2.37 mV at tt | bfe964a | schematic, extracted core | reported |
 | buffer_sfdr (core alone, `signoff/cislane_buffer.toml`) | at least 50 dBc | 64.1 dBc (slow_hot) to 75.4 dBc | bfe964a | extracted | met |
 | replica_hd3 (stretch) | at least 10 dB | -20.0 dB (-71.0 dBc joined, -91.1 dBc open) | bfe964a | schematic, extracted core | missed (stretch) |
-| model_sfdr (stretch, reported) | none | not run yet | | model | open |
-| goal model_error_db (model_sfdr against sfdr_typical) | at most 3.0 dB | not run yet | | model | open |
-| interleave_spur (stretch) | at most -60 dBFS | not run yet | | model | open (stretch) |
-| logic_bench (controller's self-checking bench) | 0 failures | not run yet | | logic | open |
-| logic_reset (unknown outputs after reset, Icarus) | 0 | not run yet | | logic | open |
-| flow_violations (stock OpenROAD flow) | 0 | not run yet | | flow | open |
-| flow_slack (slow and fast, 5% derate) | at least 0 ns | not run yet | | flow | open |
+| model_sfdr (stretch, reported) | none | 68.2 dBc at tt | model bench, c314a90 | model | reported |
+| goal model_error_db (model_sfdr against sfdr_typical) | at most 3.0 dB | 1.7 dB (68.2 against 66.6 dBc) | c314a90 and bfe964a | model against schematic, extracted core | met |
+| interleave_spur (stretch) | at most -60 dBFS | -69.5 dBFS (one seeded set; 6% of 10 000 sets exceed -60 dBFS in `make records`) | model bench, c314a90 | model | met (stretch) |
+| logic_bench (controller's self-checking bench) | 0 failures | 0 | logic bench, 0bb849a | Icarus | met |
+| logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | logic bench, 0bb849a | Icarus | met |
+| flow_violations (stock OpenROAD flow) | 0 | 0 | flow bench, 0bb849a | routed layout | met |
+| flow_slack (slow and fast, 5% derate) | at least 0 ns | +0.034 ns (setup, slow corner) | flow bench, 0bb849a | routed layout | met |
 
 The project's own rows in `signoff/cislane.toml` from the same run are given in the following table.
 
@@ -85,15 +85,14 @@ What is open stands in `signoff/pending` with its reason, and the design notes i
 - trim_step: 0.195 to 0.574 mV against 0.2 to 0.4 mV over the corners.
 - comp_offset: 1.66 mV sigma against 1.4 mV.
 - comp_decision: up to 0.81 ns against 0.7 ns at ss, 27 C, 1.2 V, and no operating point for one sample.
-- The Python model (rows model_sfdr and interleave_spur, goal model_error_db) and its planted circuit fault are not built.
-- The controller's self-checking bench, reset test and OpenROAD flow (rows logic_bench, logic_reset, flow_violations and flow_slack) and the planted logic fault are not built.
+- comp_tail_driver: the comparator's tail switch takes its gate from a latch node of the enable level shifter, and a mend that was run redrew the samples and left one trim sample without an operating point.
 - replica_hd3 (stretch): -20.0 dB against 10 dB.
 - Crossed corners outside sign-off: no lane operating point at ss, bcs, -20 C with both supplies low, 1.677 V on a sampler lv device at ss, wcs, -20 C with VDD high, and 0.081 and 0.078 mV of DAC settling at two hot ff corners.
 - cpu_budget: the run takes longer than the 60-minute budget and the 30-minute aim.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, KLayout, ngspice 45 with its XSPICE code models and the Icarus Verilog shared library for `d_cosim`, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, KLayout, ngspice 45 with its XSPICE code models and the Icarus Verilog shared library for `d_cosim`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the controller's flow, Python 3 with the packages in `requirements.txt`, and `signoff`.
 `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Two commands set up and run everything:
@@ -107,6 +106,8 @@ Two commands set up and run everything:
 `make layout` draws the buffer core into `build/layout/` and writes its extracted netlist, with parallel MOS fingers merged, into `build/extracted/`.
 `make plots` redraws the datasheet curves in `doc/figures/` from the sign-off run in `build/signoff/`, or from the `build/signoff/` folder that `CISLANE_RUN` names, and stores the layout figure that `klayout` drew with a 32-colour palette.
 `make crossed` runs the track, startup, lane, dacstep and comp benches at five crossed corners that the sign-off corners do not combine (`crossed/cislane_crossed.toml`, outside CI) and writes `doc/crossed_corners.md`.
+`make logic` runs the controller's testbench and reset test in Icarus, and `make flow` takes the controller through the stock OpenROAD flow into `build/flow/`.
+`make records` runs the model's input-frequency sweep beside three lane points and its trimmed-offset and interleave draws, outside CI, and writes `doc/records.md` and two figures.
 
 ## Layout of the repository
 
@@ -116,10 +117,11 @@ Two commands set up and run everything:
 | `spice/` | The lane subcircuit with its estimated wire loads |
 | `layout/` | Scripts that draw the buffer core (KLayout PCells, then Magic) |
 | `rtl/` | The trim controller |
+| `flow/` | The controller's OpenROAD flow script, its settings and constraints |
 | `benches/` | ngspice testbenches |
 | `cislane/` | Measurement code and bench scripts (Python) |
 | `scripts/` | Datasheet curves and the crossed-corner page |
 | `signoff/` | Sign-off configurations (the lane, and the drawn buffer core), the locked limits and the pending list |
 | `crossed/` | Configuration of the crossed corners, run by `make crossed` outside CI |
-| `tests/` | Tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement code and the model, the controller's testbenches in `tests/logic/`, and planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes and figures |

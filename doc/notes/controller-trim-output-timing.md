@@ -17,3 +17,8 @@ Fix, in steps, with the trim figures at the slow corner:
 test only switches trim between fuse and trial at start and done, the first trial is read 12 cycles after start, and the lane is in mission mode after done, so the path from test to trim has two periods (set_multicycle_path in flow/constraint.sdc).
 About 0.4 ns of the 1 ns goes to the clock tree and 0.33 ns to the flip-flop, so trim keeps little margin at the slow corner whatever the logic.
 The figures are from flow/run.sh in build/flow, read from the extracted layout at the slow corner alone.
+
+With trim at the lane only about 0.1 ns before the sampling edge at the slow corner, bits 1 and 0 were still decided on a step that had settled for a fraction of the track phase.
+Bits 1 and 0 therefore wait one cycle as well (settle_cycles in rtl/cislane_trim.sv), so every trial is sampled at least 3 ns after the edge that sets it, a pass takes 42 cycles and done comes 84 cycles after the start edge.
+The trim search deck runs to 178 ns for it, and the DAC step bench reads bits 1 and 0 at the new wait (row dac_settling 0.073 mV at tt, run build/signoff/lead.dacstep_w, unchanged because its worst read is the first jump).
+With the routed controller of this change the flow bench gave 0 violations and +0.034 ns of slack in two runs (build/signoff/lead.flow and lead.flow2).
