@@ -38,8 +38,8 @@ vstart start 0 pwl(0 0 2.5n 0 2.52n {vdd} 4.5n {vdd} 4.52n 0)
 vfuse  fuse  0 0
 
 * The bridges carry 10 ps instead of their 1 ns default, because the decision
-* arrives less than 0.2 ns before the next clock edge. One threshold, because
-* a pass through the unknown state counts as a second posedge.
+* arrives about 0.9 ns before the clock edge that reads it. One threshold,
+* because a pass through the unknown state counts as a second posedge.
 aread [clk rst_n start cmp fuse fuse fuse fuse fuse fuse]
 + [dclk drst dstart dcmp df5 df4 df3 df2 df1 df0] read_bridge
 .model read_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p

@@ -299,9 +299,11 @@ and their misses are open items (section 9).
 ----------------------------
 
 Every figure in this section comes from the clean-clone sign-off run of commit
-bfe964a (``signoff run`` on ``signoff/cislane.toml`` and
-``signoff/cislane_buffer.toml``), whose circuit and figures are identical to
-those of the run of commit 349da60. The source column says what was simulated:
+e8c91ec (``signoff run`` on ``signoff/cislane.toml`` and
+``signoff/cislane_buffer.toml``). Its figures equal those of the runs of
+commits bfe964a and 349da60, except that two trim searches (tt sample 10 and
+sample 5 of the ss search) reached other codes once bits 1 and 0 waited a
+cycle longer, within the same ranges. The source column says what was simulated:
 "schematic cells, extracted core" is every cell from its schematic around the
 extracted buffer core (Magic's capacitances, parallel MOS fingers merged),
 "extracted" is the extracted buffer core alone, and "schematic" is schematic
@@ -392,7 +394,7 @@ held samples is the third harmonic at -66.6 dBc, with the second at
 .. figure:: figures/lane_spectrum_tt.png
 
    Spectrum of the 64 held samples at tt for a 960.9375 MHz input of
-   0.8 Vppd (lane bench, clean-clone sign-off run of commit bfe964a, lane
+   0.8 Vppd (lane bench, clean-clone sign-off run of commit e8c91ec, lane
    cells around the extracted buffer core). The fundamental folds to bin 5.
 
 4.2 Small signal and noise
@@ -466,7 +468,7 @@ against 4kT/R in the same run, before the noise figure is trusted.
 .. figure:: figures/track_response.png
 
    Response from the 50 ohm source to the held nodes with the switch held on
-   (track bench, clean-clone sign-off run of commit bfe964a, lane cells
+   (track bench, clean-clone sign-off run of commit e8c91ec, lane cells
    around the extracted buffer core). The -3 dB bandwidth is 2.37 GHz at
    slow_hot, 2.89 GHz at tt and 3.27 GHz at fast_cold.
 
@@ -627,7 +629,7 @@ of the 50 samples miss row trim_step
 .. figure:: figures/trim_offsets.png
 
    Held offset after trim of the 10 samples at each corner (trim bench,
-   clean-clone sign-off run of commit bfe964a, lane cells around the
+   clean-clone sign-off run of commit e8c91ec, lane cells around the
    extracted buffer core), at 27 C with nominal supplies (row
    offset_trimmed, limit 1.0 mV) and with the same code at the corner (row
    offset_corner, limit 2.5 mV).
@@ -662,7 +664,8 @@ figures are given in the following table.
    * - comp_decision, 0.15 mV at 0.50 and 0.60 V common mode (ns)
      - at most 0.7
      -
-     - 0.452 to 0.812 (ss, 27 C, 1.2 V), missed, no figure for sample 2
+     - 0.452 to 0.643 in 8 samples (ss, 27 C, 1.2 V), no figure for
+       samples 2 and 10, missed
      -
      -
      -
@@ -678,9 +681,11 @@ figures are given in the following table.
 
 The comparator offsets of the 10 samples at tt range from -1.75 to +2.71 mV
 with the swap straight. Row comp_decision runs with the slow_cold process and
-passives at 27 C and 1.2 V, where the held common mode is lowest. Sample 10
-takes 0.812 ns, and the operating point of sample 2 fails with "timestep too
-small" at the sampler's bootstrapped gate, so the run records the row as an
+passives at 27 C and 1.2 V, where the held common mode is lowest. Eight
+samples decide in 0.452 to 0.643 ns. The operating point of sample 2 fails
+with "timestep too small" at the sampler's bootstrapped gate, and one of the
+four runs of sample 10 has an operating point of NaN, whose other runs printed
+0.812 ns, so signoff takes no figure from either and records the row as an
 error.
 
 The preamplifier's input-referred noise is about 236 uVrms at tt from .noise
@@ -824,8 +829,8 @@ of the comparator, and the other residual terms of the budget. The comparator
 noise (150 uVrms), the offset sigmas and the residual terms that no block run
 gives are carried from the budget, and ``cislane/model.py`` lists them.
 
-The parameters fitted at tt are given in the following table (model bench,
-``signoff sim`` at tt of commit c314a90).
+The parameters fitted at tt are given in the following table (model bench in
+the clean-clone sign-off run of commit e8c91ec).
 
 .. list-table::
    :header-rows: 1
@@ -872,7 +877,8 @@ outputs left x or z after reset from 72 combinations of start, cmp and clk at
 OpenROAD flow of ihp-sg13g2 at 500 MHz with the slow and fast Liberty corners
 and a 5% derate, and reads the routed result at each corner on its own.
 
-The rows of the model and the logic are given in the following table.
+The rows of the model and the logic in the clean-clone sign-off run of commit
+e8c91ec are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -886,37 +892,37 @@ The rows of the model and the logic are given in the following table.
    * - model_sfdr, SFDR at 960.9375 MHz, stretch (dBc)
      - reported
      - tt
-     - 68.2 (model bench at c314a90)
+     - 68.2
      - model
    * - model_error_db, model_sfdr against sfdr_typical (dB)
      - at most 3.0
      - tt
-     - 1.7 (68.2 against 66.6 dBc of run bfe964a)
+     - 1.7 (68.2 against 66.6 dBc)
      - model, schematic cells and extracted core
    * - interleave_spur, four-lane offset spur after trim, stretch (dBFS)
      - at most -60
      - tt
-     - -69.5 (one seeded set of four lanes, model bench at c314a90)
+     - -69.5 (one seeded set of four lanes)
      - model
    * - logic_bench, failures of the self-checking testbench
      - 0
      - none
-     - 0 (commit 0bb849a)
+     - 0
      - logic
    * - logic_reset, outputs x or z after reset
      - 0
      - none
-     - 0 (commit 0bb849a)
+     - 0
      - logic
    * - flow_violations, routing and DRC violations
      - 0
      - slow and fast
-     - 0 (commit 0bb849a)
+     - 0
      - flow
    * - flow_slack, worst setup or hold slack (ns)
      - at least 0
      - slow and fast
-     - +0.034, setup at the slow corner (commit 0bb849a)
+     - +0.034, setup at the slow corner
      - flow
 
 The model meets the goal at 960.9375 MHz, but ``make records`` (commit
@@ -965,7 +971,7 @@ extracted core with its capacitances, with the parallel fingers of each MOS
 merged into one device.
 
 The checks of ``signoff/cislane_buffer.toml`` in the clean-clone sign-off run
-of commit bfe964a are given in the following table.
+of commit e8c91ec are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -995,8 +1001,8 @@ of commit bfe964a are given in the following table.
 ------------
 
 The items of ``signoff/pending`` are given in the following table, with their
-figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
-(identical) unless another run is named.
+figures from the clean-clone sign-off run of commit e8c91ec unless another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -1017,8 +1023,9 @@ figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
        L draw, the rppd load draw and the latch together exceed the budget
      - at most 1.4 mV
    * - comp_decision
-     - 0.45 to 0.81 ns at ss, 27 C, 1.2 V, and no operating point for
-       sample 2
+     - 0.45 to 0.64 ns in 8 samples at ss, 27 C, 1.2 V. Sample 2 has no
+       operating point, and one run of sample 10 (whose others printed
+       0.81 ns) has an operating point of NaN
      - at most 0.7 ns in every sample
    * - replica_hd3 (stretch)
      - -20.0 dB at tt (-71.0 dBc joined, -91.1 dBc open). The replica
@@ -1048,7 +1055,7 @@ figures from the clean-clone sign-off runs of commits 349da60 and bfe964a
        (``doc/notes/comparator-tail-driver.md``)
      - a driven tail switch gate
    * - cpu_budget
-     - signoff/cislane.toml took 67 minutes on 8 cores in the run of bfe964a
-       (72 in the run of 349da60), with 513 CPU minutes of bench time, 419 of
-       them in the 50 trim samples
+     - The whole .ci/run took 67 minutes on 8 cores, 64 of them for
+       signoff/cislane.toml, with 485 CPU minutes of bench time, 392 of them
+       in the 50 trim samples
      - 60 minutes, with an aim of 30

@@ -237,9 +237,10 @@ path added the findings M1, L1 and C1, given in the following table.
 2 Status
 --------
 
-The clean-clone sign-off run of commit 349da60 (buffer core extracted, other
-cells from their schematics) and, for the model and the controller, the runs
-named in the rows gave the following status for the tests of each finding.
+The clean-clone sign-off run of commit e8c91ec (buffer core extracted, other
+cells from their schematics), whose figures equal those of the run of commit
+349da60 except for two trim searches within the same ranges, and the runs named
+in the rows gave the following status for the tests of each finding.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +250,7 @@ named in the rows gave the following status for the tests of each finding.
    * - D1
      - Open. The rebuilt comparator's offset sigma is 1.66 mV against 1.4 mV,
        but no pass clamps in any sample at any corner. The logic bench's
-       stuck cases assert clamp (row logic_bench, commit 0bb849a).
+       stuck cases assert clamp (row logic_bench).
    * - D2
      - Reported: pre-trim sigma 2.37 mV at tt over 10 seeds.
    * - D3
@@ -262,8 +263,10 @@ named in the rows gave the following status for the tests of each finding.
        gain and the npn13G2's emitter resistance all move it the same way
        (``doc/notes/trim-step-over-corners.md``).
    * - D4
-     - Open. The rebuilt comparator decides in 0.45 to 0.81 ns at ss, 27 C,
-       1.2 V, and sample 2 has no operating point in that bench.
+     - Open. Eight samples of the rebuilt comparator decide in 0.45 to
+       0.64 ns at ss, 27 C, 1.2 V. Sample 2 has no operating point in that
+       bench, and one run of sample 10 (whose others printed 0.81 ns) has an
+       operating point of NaN.
    * - D5
      - Met: 1.61 V in the lane (fast_cold), 1.26 V at power-up.
    * - D6
