@@ -190,7 +190,7 @@ their covering files are given in the following table.
      - ``benches/replica.sp`` (swing with the replica joined and open, row
        replica_hd3)
 
-The model, the controller's flow and a review of the comparator's enable
+The model, the controller's flow and a reading of the comparator's enable
 path added the findings M1, L1 and C1, given in the following table.
 
 .. list-table::
