@@ -28,6 +28,7 @@ from scipy import optimize
 
 from cislane import spectrum
 from cislane.spectrum import MeasurementError
+from cislane.trim_bench import averaged_code
 
 # ============================================================================
 # Operating conditions
@@ -291,7 +292,7 @@ def trimmed_offsets(count, step, held_noise, rng):
     comparator = rng.normal(0.0, COMPARATOR_SIGMA, count)
     first = search(lane + comparator, step, noise, rng)
     second = search(lane - comparator, step, noise, rng)
-    code = (first + second + 1) // 2
+    code = averaged_code(first, second)
     residual = lane - (code - CODES // 2) * step
     residual += rng.uniform(-NONREVERSING, NONREVERSING, count)
     residual += rng.normal(0.0, TEST_TO_MISSION, count)

@@ -20,6 +20,9 @@ HOLD_SAMPLES = 24
 RON_TEST_A = 50e-6
 OFFSETS = np.arange(-40e-12, 160e-12, 2e-12)
 
+# frequency responses kept in the parameter file, each interpolated on reading
+RESPONSES = ("input_gain", "output_gain", "residual", "emitter_gain", "emitter_node", "input_divider")
+
 
 # ============================================================================
 # Result files
@@ -228,15 +231,8 @@ def saved(parameters):
         "figures": parameters["figures"],
         "input_dc": parameters["input_dc"],
         "frequency_hz": frequency.tolist(),
-        "input_gain": [[parameters["input_gain"](f).real, parameters["input_gain"](f).imag] for f in frequency],
-        "output_gain": [[parameters["output_gain"](f).real, parameters["output_gain"](f).imag] for f in frequency],
-        "residual": [[parameters["residual"](f).real, parameters["residual"](f).imag] for f in frequency],
-        "emitter_gain": [[parameters["emitter_gain"](f).real, parameters["emitter_gain"](f).imag]
-                         for f in frequency],
-        "emitter_node": [[parameters["emitter_node"](f).real, parameters["emitter_node"](f).imag]
-                         for f in frequency],
-        "input_divider": [[parameters["input_divider"](f).real, parameters["input_divider"](f).imag]
-                          for f in frequency],
+        **{name: [[parameters[name](f).real, parameters[name](f).imag] for f in frequency]
+           for name in RESPONSES},
         "inject_top_hz": parameters["inject_top_hz"],
         "follower": parameters["follower"],
         "replica": parameters["replica"],
@@ -253,8 +249,7 @@ def loaded(data):
     """Model parameters from the file that `saved` wrote."""
     try:
         frequency = np.array(data["frequency_hz"])
-        gains = {name: np.array(data[name]) for name in ("input_gain", "output_gain", "residual",
-                                                          "emitter_gain", "emitter_node", "input_divider")}
+        gains = {name: np.array(data[name]) for name in RESPONSES}
         parameters = {
             "figures": data["figures"],
             "input_dc": data["input_dc"],
@@ -282,9 +277,12 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    signal_bin = model.spectrum.alias_bin(model.CYCLES, model.POINTS)
+    if signal_bin != 5:
+        raise MeasurementError(f"tone in bin {signal_bin}, expected 5")
+
     parameters = fit_all(run_folder, header, netlist, root, vdd)
     record = model.held_record(parameters)
-    signal_bin = model.spectrum.alias_bin(model.CYCLES, model.POINTS)
     figures = model.spectrum.held_figures(record, model.CYCLES)
     track_only = model.sfdr_dbc(parameters, hold=False)
     spur, offsets = model.interleave_spur_dbfs(parameters["step_v"], parameters["held_noise_v"])
@@ -298,8 +296,6 @@ def main():
     print(f"lane_offsets_mv: {' '.join(f'{1e3 * value:+.4f}' for value in offsets)}")
     print(f"sfdr_dbc = {figures['sfdr_dbc']:.4f}")
     print(f"interleave_spur_dbfs = {spur:.4f}")
-    if signal_bin != 5:
-        raise MeasurementError(f"tone in bin {signal_bin}, expected 5")
     return 0
 
 
