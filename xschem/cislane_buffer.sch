@@ -453,6 +453,17 @@ C {devices/lab_pin.sym} 300 2050 0 0 {name=l318 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 2080 0 0 {name=l319 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 2050 0 0 {name=l320 sig_type=std_logic lab=vss}
 T {Q1 row end units, shorted} 200 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 440 2050 0 0 {name=Qd2_0 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 460 2020 0 0 {name=l373 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2050 0 0 {name=l374 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 2080 0 0 {name=l375 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 2050 0 0 {name=l376 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 560 2050 0 0 {name=Qd2_1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 580 2020 0 0 {name=l377 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2050 0 0 {name=l378 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 2080 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 2050 0 0 {name=l380 sig_type=std_logic lab=vss}
+T {Q2 row end units, shorted} 440 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2250 0 0 {name=Cd_0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 2220 0 0 {name=l321 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 2280 0 0 {name=l322 sig_type=std_logic lab=vss}
