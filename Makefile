@@ -64,6 +64,7 @@ build/layout/pcells.gds: layout/pcells.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pcells.py -rd out=$@ > build/layout/pcells.log 2>&1
 
 # Magic runs from the project root and writes no .mag files.
+build/layout/cislane_buffer.gds: layout/patterns.tcl
 build/layout/cislane_buffer.gds: layout/cislane_buffer.tcl build/layout/pcells.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cislane_buffer.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
