@@ -37,3 +37,57 @@ An extraction of the intermediate cut with its parallel fingers merged by a one-
 Fix: `make layout` now merges each group of parallel fingers (same model, gate, bulk, length and drain-source pair) into one device with the widths, finger counts and junction areas added up (`cislane/merge_fingers.py`), and signoff/cislane.toml simulates that netlist (build/extracted/cislane_buffer.merged.spice), which keeps every extracted capacitor.
 The lane bench at tt on it (build/signoff/lead.lane, with the first comparator still in the lane) took 2 min 54 s and gave 68.90 dB SINAD and 70.97 dBc SFDR, against 68.32 dB and 70.17 dBc per finger and 68.97 dB and 71.71 dBc on the schematic.
 The 0.8 dB between the merged and the per-finger netlists was not traced further. One merged device also draws one mismatch sample over its whole width, as the schematic's device does.
+
+## Common-centroid redraw
+
+The core is now drawn in the common-centroid orders of `layout/patterns.tcl`, and the unit counts a side of Q1, Q2, M1, M3, Cr and Cs stand at the top of `layout/cislane_buffer.tcl`, where they must follow the schematic.
+Every row mirrors itself about the core's axis with the sides swapped, so both sides of a pair have as many units in every row, and the orders only decide how far from the axis each side's units lie.
+Q1 and Q2 are single ABBA rows between shorted end dummies (Qd1 and Qd2 in the schematic).
+M1 and M3 share the sink rows, which come in pairs of equal length, and M3 takes the places nearest the axis in the top rows.
+Each M3 drain rises on Metal4 in its own column through the Q2 collectors' bus to the Q1 emitters' bus, which replaces the output trunks of the earlier cut.
+Cs is one ABBA row between the two replica rows inside the dummy ring.
+`layout/pcells.py` writes the finger geometry of the M1 and M3 units to `build/layout/pcells.tcl`, so a new W, L or ng needs no edit of the placement script.
+
+Three rows of twelve sink units, as before, cannot hold 15 M1 and 3 M3 units a side common-centroid when each row mirrors itself.
+In a row of even length every distance from the axis is an odd number of half pitches, and an odd number of them never adds up to zero.
+The sink array is therefore four rows of nine, whose middle column holds M1 as A B B A from the bottom, and M1 and M3 each take one set of distances 1, 1 and 2 in the top rows.
+Even counts keep rows of even length and need neither.
+An odd Cr count meets the same limit in the capacitor array, which then is one unit wider with dummies in its middle column and in one place of the lower replica row, tied through TopMetal1 and Metal5 to the ring.
+Cr of 7 and 9 units need 33 and 39 dummies against the 26 of today's array, and LVS drops shorted dummies without counting them, so a wrong number in the schematic passes.
+
+Interleaving Q2 puts both output buses along the whole Q2 row.
+At 1 um apart they raised the wiring between outp and outn from 5.2 to 9.3 fF, and at 2 um apart it is 8.1 fF.
+The fourth sink row added emitter bus, and emitp rose from 219 to 234 fF. Ending each row's emitp and emitn bus at the far end of its own row, not at the other side's trunk, brought it to 228 fF.
+
+The centroid distances that `tests/test_layout_centroid.py` prints are given in the following table, for the core of commit 11b8d68 (read with the same code, its sink cell cislane_sink_unit taken as a MOS unit) and for the redrawn core.
+
+| Pair | Units a side | 11b8d68 | Redrawn |
+|------|--------------|---------|---------|
+| Q1   | 10           | 0.000 um  | 0.000 um |
+| Q2   | 4            | 28.400 um | 0.000 um |
+| M1   | 15           | 4.713 um  | 0.000 um |
+| M3   | 3            | 10.100 um | 0.000 um |
+| Cr   | 8            | 0.000 um  | 0.000 um |
+| Cs   | 4            | 0.000 um  | 0.000 um |
+
+The wiring capacitances of the extracted core (`signoff extract`, `build/extracted/cislane_buffer.spice`) are given in the following table.
+
+| Net | 11b8d68 | Redrawn |
+|-----|---------|---------|
+| outp | 61.1 fF | 62.1 fF |
+| outn | 58.5 fF | 62.5 fF |
+| outp to outn | 5.2 fF | 8.1 fF |
+| emitp | 219.4 fF | 227.8 fF |
+| emitn | 225.6 fF | 234.7 fF |
+| emitp to emitn | 59.6 fF | 61.7 fF |
+| holdp, holdn | 21.4 fF | 21.4 fF |
+| repp, repn | 45.7 fF | 47.5 fF |
+| Whole core | 906 fF | 932 fF |
+
+The output node gains 1 fF of wiring on outp and 4 fF on outn, about 0.5% of the 800 fF replica, so Cr stays at 8 units.
+Bench buffer at tt on the extracted core gave 70.55 dBc of SFDR and 68.40 dB of SINAD (build/signoff/layout.buffer), against 70.51 dBc and 68.32 dB for the core of 11b8d68 in a checkout of that commit (build/signoff/layout.buffer_before).
+DRC is clean, LVS matches 122 devices and 12 ports, and the area is 34010 um2 against 29686 um2 (`signoff run signoff/cislane_buffer.toml --only drc,lvs`).
+
+The script was also run on two netlists of other counts, written outside the repository: Q2 6, M1 16, M3 2 and Cr 7, and Q2 8, M1 20 at L = 0.25 um, M3 4 and Cr 9.
+Both passed DRC and LVS, and every pair's centroid distance was 0.000 um.
+They gave 60.7 and 83.6 fF of wiring on outp, the second with four M3 risers a side and a Q2 row of 18 units.
