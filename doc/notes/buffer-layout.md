@@ -57,7 +57,8 @@ Cr of 7 and 9 units need 33 and 39 dummies against the 26 of today's array, and 
 
 Interleaving Q2 puts both output buses along the whole Q2 row.
 At 1 um apart they raised the wiring between outp and outn from 5.2 to 9.3 fF, and at 2 um apart it is 8.1 fF.
-The fourth sink row added emitter bus, and emitp rose from 219 to 234 fF. Ending each row's emitp and emitn bus at the far end of its own row, not at the other side's trunk, brought it to 228 fF.
+The fourth sink row added emitter bus, and emitp rose from 219 to 234 fF.
+Ending each row's emitp and emitn bus at the far end of its own row, not at the other side's trunk, brought it to 228 fF.
 
 The centroid distances that `tests/test_layout_centroid.py` prints are given in the following table, for the core of commit 11b8d68 (read with the same code, its sink cell cislane_sink_unit taken as a MOS unit) and for the redrawn core.
 
