@@ -4,6 +4,16 @@
 * ============================================================================
 
 .include $ROOT/spice/cislane.spice
+
+* ----------------------------------------------------------------------------
+* Follower sink M1, one side of cislane_buffer
+* ----------------------------------------------------------------------------
+
+* These follow the cell, in which M1 is 15 units of 40u/0.5u with 10 fingers.
+.param m1_w  = 600u
+.param m1_l  = 0.5u
+.param m1_ng = 150
+
 * 1 Tohm from every node lets the operating point converge at slow_cold,
 * where the bias and the followers otherwise end in NaN.
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -48,8 +58,20 @@ xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp 
 cadcp holdp 0 20f
 cadcn holdn 0 20f
 
+* ----------------------------------------------------------------------------
+* Copies of M1 for its saturation voltage
+* ----------------------------------------------------------------------------
+
+* The extracted M1 is renamed in sign-off, so its VDSsat is read from copies
+* whose gate and drain follow vbn and emitp, emitn through ideal sources.
+evbn_copy   m1_gate  0 xlane.vbn        0 1
+eemitp_copy m1p_drain 0 xlane.xbuf.emitp 0 1
+eemitn_copy m1n_drain 0 xlane.xbuf.emitn 0 1
+xm1p_copy m1p_drain m1_gate 0 0 sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng}
+xm1n_copy m1n_drain m1_gate 0 0 sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng}
+
 .control
-save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn) v(xlane.xsamp.gatep) v(xlane.xsamp.gaten) v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootp_ctl) v(xlane.xsamp.bootp_mid) v(xlane.xsamp.bootn_top) v(xlane.xsamp.bootn_bot) v(xlane.xsamp.bootn_ctl) v(xlane.xsamp.bootn_mid) v(xlane.trk) v(xlane.trkb)
+save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn) v(xlane.xsamp.gatep) v(xlane.xsamp.gaten) v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootp_ctl) v(xlane.xsamp.bootp_mid) v(xlane.xsamp.bootn_top) v(xlane.xsamp.bootn_bot) v(xlane.xsamp.bootn_ctl) v(xlane.xsamp.bootn_mid) v(xlane.trk) v(xlane.trkb) v(inp) v(inn) @n.xm1p_copy.nsg13_lv_nmos[vdss] @n.xm1n_copy.nsg13_lv_nmos[vdss] @n.xm1p_copy.nsg13_lv_nmos[ids] @n.xm1n_copy.nsg13_lv_nmos[ids]
 tran 20p 148n
 
 * held record for the post script
@@ -79,6 +101,46 @@ if vce2n_max > vce_max_v
   let vce_max_v = vce2n_max
 end
 echo "vce_max_v = $&vce_max_v"
+
+* least VCE of Q2 over the held window
+meas tran q2p_vce_min_v min vce2p from=20n to=148n
+meas tran q2n_vce_min_v min vce2n from=20n to=148n
+let q2_vce_min_v = q2p_vce_min_v
+if q2n_vce_min_v < q2_vce_min_v
+  let q2_vce_min_v = q2n_vce_min_v
+end
+echo "q2_vce_min_v = $&q2_vce_min_v"
+
+* least VDS less VDSsat of M1 over the held window
+let m1p_vdss   = @n.xm1p_copy.nsg13_lv_nmos[vdss]
+let m1n_vdss   = @n.xm1n_copy.nsg13_lv_nmos[vdss]
+let m1p_margin = v(xlane.xbuf.emitp) - m1p_vdss
+let m1n_margin = v(xlane.xbuf.emitn) - m1n_vdss
+meas tran m1p_margin_min_v min m1p_margin from=20n to=148n
+meas tran m1n_margin_min_v min m1n_margin from=20n to=148n
+let m1_margin_min_v = m1p_margin_min_v
+if m1n_margin_min_v < m1_margin_min_v
+  let m1_margin_min_v = m1n_margin_min_v
+end
+echo "m1_margin_min_v = $&m1_margin_min_v"
+
+* follower stack, side p
+let emit_rest_v    = v(xlane.xbuf.emitp)[0]
+let m1_vdss_rest_v = m1p_vdss[0]
+let m1_rest_ma     = 1e3 * @n.xm1p_copy.nsg13_lv_nmos[ids][0]
+let q1p_vcb        = v(xlane.xbuf.colp) - v(inp)
+let m1p_ma         = 1e3 * @n.xm1p_copy.nsg13_lv_nmos[ids]
+meas tran out_trough_v min v(xlane.outp) from=20n to=148n
+meas tran out_crest_v  max v(xlane.outp) from=20n to=148n
+meas tran emit_dip_v   min v(xlane.xbuf.emitp) from=20n to=148n
+meas tran emit_dip_time min_at v(xlane.xbuf.emitp) from=20n to=148n
+meas tran m1_dip_vdss_v find m1p_vdss at=emit_dip_time
+meas tran q2_trough_time min_at vce2p from=20n to=148n
+meas tran q2_trough_ma find m1p_ma at=q2_trough_time
+meas tran q1_vcb_min_v min q1p_vcb from=20n to=148n
+echo "emit_rest_v = $&emit_rest_v"
+echo "m1_vdss_rest_v = $&m1_vdss_rest_v"
+echo "m1_rest_ma = $&m1_rest_ma"
 
 * power over the held window
 let supply_power = -(i(vvcca) * v(vcca) + i(vvdd) * v(vdd))
