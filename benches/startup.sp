@@ -6,6 +6,27 @@ Cislane bias start-up
 .include $ROOT/spice/cislane.spice
 
 * ===========================================================================
+* Follower and bias geometry
+* ===========================================================================
+
+* These follow cislane_buffer (Rc, M1 and M3 per side) and cislane_bias
+* (Rcore, Rstart, the vbn diode MNvbn and the mirror MPvbn over MP2).
+.param rc_w        = 10u
+.param rc_l        = 1.3u
+.param rcore_w     = 1u
+.param rcore_l     = 22.8u
+.param rstart_w    = 0.5u
+.param rstart_l    = 38u
+.param m1_w        = 600u
+.param m3_w        = 120u
+.param vbn_diode_w = 20u
+.param vbn_mirror  = 5
+
+* The sinks' share of the core current, with M1 taken as saturated and
+* without the DAC's share. The two errors nearly cancel in the present core.
+.csparam follower_per_core = {(m1_w + m3_w) / vbn_diode_w * vbn_mirror}
+
+* ===========================================================================
 * Supplies and ramps
 * ===========================================================================
 
@@ -51,6 +72,28 @@ choldn holdn 0 20f
 
 xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp vccan vddn 0 cislane
 
+* ===========================================================================
+* Resistor copies at the corner
+* ===========================================================================
+
+* Copies of Rc, Rcore and Rstart held at the lane's node voltages through
+* ideal sources carry the lane resistors' currents at the corner's sheet
+* resistance and temperature, and load nothing in the lane.
+erc_p_top    rc_p_top    0 vccan                  0 1
+erc_p_bottom rc_p_bottom 0 xlane.xbuf.colp        0 1
+erc_n_bottom rc_n_bottom 0 xlane.xbuf.coln        0 1
+ercore_top   rcore_top   0 xlane.xbias.nsource    0 1
+erstart_top  rstart_top  0 xlane.xbias.start_source 0 1
+erstart_bottom rstart_bottom 0 xlane.xbias.ngate  0 1
+virc_p    rc_p_top   rc_p_sense  0
+virc_n    rc_p_top   rc_n_sense  0
+vircore   rcore_top  rcore_sense 0
+virstart  rstart_top rstart_sense 0
+xrc_p_copy   rc_p_sense   rc_p_bottom   0 rppd w={rc_w}     l={rc_l}     b=0
+xrc_n_copy   rc_n_sense   rc_n_bottom   0 rppd w={rc_w}     l={rc_l}     b=0
+xrcore_copy  rcore_sense  0             0 rppd w={rcore_w}  l={rcore_l}  b=0
+xrstart_copy rstart_sense rstart_bottom 0 rppd w={rstart_w} l={rstart_l} b=0
+
 * Both cases start with VCCA at 0 V, where the operating point is the bias
 * core's zero-current state. An .ic on the core nodes is not used, because
 * the npn13G2 self-heating nodes then fail the first operating point.
@@ -62,15 +105,6 @@ xlane inp inn holdp holdn clk test swap trim0 trim1 trim2 trim3 trim4 trim5 cmp 
 .control
 set num_threads=1
 save all
-
-* Design ratios at typical
-* rc_ohm is the buffer's collector resistor and rcore_ohm the bias core
-* resistor, both at typical sheet resistance. Their ratio holds at every
-* corner because both are rppd.
-let rc_ohm            = 40
-let rcore_ohm         = 5963
-let rstart_per_rcore  = 3.298
-let follower_per_core = 173
 
 * Slow ramps end at 10 us, and the fast case settles within 5 us.
 let stop_times  = vector(2)
@@ -99,11 +133,12 @@ while case_index < 2
   let last    = length(time) - 1
   let drop_p  = v(vccan) - v(xlane.xbuf.colp)
   let drop_n  = v(vccan) - v(xlane.xbuf.coln)
-  let core    = v(xlane.xbias.nsource)
-  let start   = v(xlane.xbias.start_source) - v(xlane.xbias.ngate)
   let final_p = drop_p[last]
   let final_n = drop_n[last]
-  let final_c = core[last]
+  let current_p     = i(virc_p)[last]
+  let current_n     = i(virc_n)[last]
+  let current_core  = i(vircore)[last]
+  let current_start = i(virstart)[last]
 
   * Later rail at 90%
   let vcca_90 = 0.9 * v(vccan)[last]
@@ -126,15 +161,15 @@ while case_index < 2
 
   * A follower current more than 20% off its share of the core current
   * means the bias never reached its operating point.
-  let expected = final_c * follower_per_core * rc_ohm / rcore_ohm + 1e-12
-  let ratio_p  = final_p / expected
-  let ratio_n  = final_n / expected
+  let expected = current_core * follower_per_core + 1e-6
+  let ratio_p  = current_p / expected
+  let ratio_n  = current_n / expected
   if ratio_p < 0.8 | ratio_p > 1.2 | ratio_n < 0.8 | ratio_n > 1.2
     let time_case = 1000
   end
   echo "case $&case_index: drop $&final_p V, $&ratio_p of expected, settled in $&time_case us"
 
-  let start_pct = 100 * abs(start[last]) / (rstart_per_rcore * abs(final_c) + 1e-12)
+  let start_pct = 100 * abs(current_start) / (abs(current_core) + 1e-15)
   if time_case > time_worst
     let time_worst = time_case
   end
@@ -142,7 +177,7 @@ while case_index < 2
     let start_worst = start_pct
   end
   if case_index = 0
-    let follower = 1000 * (final_p + final_n) / (2 * rc_ohm)
+    let follower = 1000 * (current_p + current_n) / 2
   end
   let case_index = case_index + 1
 end
