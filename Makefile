@@ -135,6 +135,33 @@ records: all build/python.stamp
 	signoff sim signoff/cislane.toml model --corner tt -j 2 --out build/signoff/records.model
 	$(PYTHON) scripts/model_records.py build/signoff/records.model/spec/model/tt $(RECORD_TONES)
 
+# Follower diagnostics, outside CI: the core on a linear load at each corner,
+# the whole core with the DAC held off its outputs, and the replica bench, each
+# at input common modes of 1.3, 1.4 and 1.5 V
+FOLLOWER_CORNERS := tt slow_hot slow_cold
+FOLLOWER_CMS     := 1.3,1.4,1.5
+
+.PHONY: follower replica-worth
+follower: all build/python.stamp
+	@mkdir -p build/signoff
+	for corner in $(FOLLOWER_CORNERS); do \
+	  signoff sim diagnostics/cislane_diagnostics.toml follower --corner $$corner \
+	    --out build/signoff/follower.$$corner || exit 1; \
+	done
+	signoff sim diagnostics/cislane_diagnostics.toml follower_whole --corner tt --at dac_ideal=0,1 \
+	  --at input_cm=$(FOLLOWER_CMS) -j 2 --out build/signoff/follower.whole
+	signoff sim signoff/cislane.toml replica --corner tt --at input_cm=$(FOLLOWER_CMS) -j 2 \
+	  --out build/signoff/follower.replica
+
+# The lane with its replica plates open against joined, outside CI
+WORTH_CORNERS := tt,slow_hot
+
+replica-worth: all build/python.stamp
+	@mkdir -p build/signoff
+	signoff sim diagnostics/cislane_diagnostics.toml lane_open --corner $(WORTH_CORNERS) \
+	  --at plates_open=0,1 -j 2 --out build/signoff/replica_worth
+	$(PYTHON) scripts/replica_worth.py build/signoff/replica_worth $(WORTH_CORNERS)
+
 # Datasheet curves, drawn from the last signoff run
 plots: build/python.stamp
 	$(PYTHON) scripts/plots.py

@@ -33,12 +33,12 @@ vclk  clks 0 pulse({clock_low} {vdd} 0 20p 20p 980p 2n)
 rclk  clks clk 50
 vtest test 0 0
 vswap swap 0 0
-vt5   trim5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vt4   trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vt3   trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vt2   trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vt1   trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vt0   trim0 0 {vdd * (code - 2 * floor(code / 2))}
+vt5   trim5 0 {dac_supply * (floor(code / 32) - 2 * floor(code / 64))}
+vt4   trim4 0 {dac_supply * (floor(code / 16) - 2 * floor(code / 32))}
+vt3   trim3 0 {dac_supply * (floor(code / 8) - 2 * floor(code / 16))}
+vt2   trim2 0 {dac_supply * (floor(code / 4) - 2 * floor(code / 8))}
+vt1   trim1 0 {dac_supply * (floor(code / 2) - 2 * floor(code / 4))}
+vt0   trim0 0 {dac_supply * (code - 2 * floor(code / 2))}
 vkeepp xsamp.bootp_top keepp {keep_p}
 rkeepp keepp xsamp.bootp_bot {keep_r}
 vkeepn xsamp.bootn_top keepn {keep_n}
@@ -52,12 +52,14 @@ xbuf  inp inn repp repn outp outn holdp holdn vbn vb2 vcca 0 cislane_buffer
 xsamp outp outn holdp holdn trk trkb vdd 0 cislane_sampler
 xclk  clk test trk trkb clkc vdd 0 cislane_clkgen
 xcomp holdp holdn clkc test swap cmp icomp vcca vdd 0 cislane_comp
-xdac  trim0 trim1 trim2 trim3 trim4 trim5 dacp dacn idac vdd 0 cislane_trimdac
+xdac  trim0 trim1 trim2 trim3 trim4 trim5 dacp dacn idac dacsupply 0 cislane_trimdac
 xbias vbn vb2 idac icomp vcca 0 cislane_bias
 
 * the lane's loads outside the drawn core: sampler wires and the ADC core
 * DAC on the outputs, or held at their DC voltage with its DC current drawn
-* from the outputs by ideal sinks
+* from the outputs by ideal sinks; its own supply sets its switches' gate drive
+.param dac_supply = {vdd}
+vdacsupply dacsupply 0 {dac_supply}
 .param dac_ideal = 0 dac_p_a = 0 dac_n_a = 0 out_p_v = 0.5 out_n_v = 0.5
 vdacp dacjoinp dacp 0
 vdacn dacjoinn dacn 0
