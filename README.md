@@ -109,6 +109,8 @@ Two commands set up and run everything:
 `make crossed` runs the track, startup, lane, dacstep and comp benches at five crossed corners that the sign-off corners do not combine (`crossed/cislane_crossed.toml`, outside CI) and writes `doc/crossed_corners.md`.
 `make logic` runs the controller's testbench and reset test in Icarus, and `make flow` takes the controller through the stock OpenROAD flow into `build/flow/`.
 `make records` runs the model's input-frequency sweep beside three lane points and its trimmed-offset and interleave draws, outside CI, and writes `doc/records.md` and two figures.
+`make follower` runs the follower on a linear load at tt, slow_hot and slow_cold, the whole core with its DAC held off the outputs, and the replica bench, each at input common modes of 1.3, 1.4 and 1.5 V (`diagnostics/cislane_diagnostics.toml`, outside CI).
+`make replica-worth` runs the lane at tt and slow_hot with the replica plates joined and open and prints their SFDR, SINAD and HD3 at the end of hold and at the sampling instant.
 
 ## Layout of the repository
 
@@ -121,8 +123,9 @@ Two commands set up and run everything:
 | `flow/` | The controller's OpenROAD flow script, its settings and constraints |
 | `benches/` | ngspice testbenches |
 | `cislane/` | Measurement code and bench scripts (Python) |
-| `scripts/` | Datasheet curves and the crossed-corner page |
+| `scripts/` | Datasheet curves, the crossed-corner page and the open-plate lane table |
 | `signoff/` | Sign-off configurations (the lane, and the drawn buffer core), the locked limits and the pending list |
 | `crossed/` | Configuration of the crossed corners, run by `make crossed` outside CI |
+| `diagnostics/` | Configuration of the follower and open-plate lane diagnostics, run by `make follower` and `make replica-worth` outside CI |
 | `tests/` | Tests of the measurement code and the model, the controller's testbenches in `tests/logic/`, and planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes and figures |
