@@ -28,12 +28,12 @@ COLLECTOR_SIEMENS = abs(1.0 / RC_OHM + 2j * np.pi * FREQUENCY * CPD_FARAD)
 
 # records written by the deck, with their vectors
 RECORDS = {
-    "on":      ("replica_on.txt", 4),
-    "open":    ("replica_open.txt", 2),
-    "on_0v4":  ("replica_on_0v4.txt", 1),
+    "on":       ("replica_on.txt", 4),
+    "open":     ("replica_open.txt", 2),
+    "on_0v4":   ("replica_on_0v4.txt", 1),
     "open_0v4": ("replica_open_0v4.txt", 1),
-    "code0":   ("replica_code0.txt", 1),
-    "code63":  ("replica_code63.txt", 1),
+    "code0":    ("replica_code0.txt", 1),
+    "code63":   ("replica_code63.txt", 1),
 }
 UNITS_FILE = "replica_units.ngs"
 

@@ -59,17 +59,21 @@ Each part of the core on the linear load was made ideal in turn with the replica
 
 With M1 ideal the whole replica current reaches Q2, which over-cancels Q1's current (0.25 mA against 0.12 mA peak) and swings Q2 harder, so the figure falls.
 An ideal linear replica in place of Q2 and Cr, set to the null of Q1's collector current (about 549 fF, which leaves 22% of Q1's current in quadrature), gives -94.3 to -98.1 dBc at 0.8 Vppd, which bounds what a perfect replica could reach with this follower and load.
-The whole-core DAC runs are in the following table, at 1.4 V unless stated.
+The whole-core runs of bench follower_whole (`benches/follower_whole.sp`, replica joined, 0.8 Vppd) are given in the following table, with the DAC's currents as half the differential figure.
 
-| Whole core, joined | HD3 | Input node HD3 | DAC third harmonic per side | Run |
-|---|---|---|---|---|
-| as drawn | -71.0 dBc | -72.3 dBc | 3.71 uA | `build/signoff/replica.cm1v4`, probe deck |
-| DAC held off the outputs | -78.5 dBc | -72.6 dBc | none | `build/signoff/whole.dac_ideal` |
-| DAC held off, 1.3 V | -78.6 dBc | -75.0 dBc | none | `build/signoff/whole.dac_ideal_cm1v3` |
-| DAC held off, 1.5 V | -76.3 dBc | -72.4 dBc | none | `build/signoff/whole.dac_ideal_cm1v5` |
-| DAC's own supply at 1.5 V | -76.1 dBc | -72.6 dBc | 2.01 uA | `build/signoff/whole.dac_supply` |
+| Whole core, joined | Input CM | HD3 | Input node HD3 | DAC tone | DAC third harmonic | Run |
+|---|---|---|---|---|---|---|
+| as drawn | 1.3 V | -65.6 dBc | -76.3 dBc | 145 uA | 9.62 uA | `build/signoff/whole.dac_drawn` |
+| as drawn | 1.4 V | -71.0 dBc | -72.3 dBc | 86 uA | 3.71 uA | `build/signoff/whole.dac_drawn` |
+| as drawn | 1.5 V | -67.6 dBc | -71.7 dBc | 58 uA | 4.89 uA | `build/signoff/whole.dac_drawn` |
+| DAC held off the outputs | 1.3 V | -78.6 dBc | -75.0 dBc | none | none | `build/signoff/whole.dac_ideal_cm1v3` |
+| DAC held off the outputs | 1.4 V | -78.5 dBc | -72.6 dBc | none | none | `build/signoff/whole.dac_ideal` |
+| DAC held off the outputs | 1.5 V | -76.3 dBc | -72.4 dBc | none | none | `build/signoff/whole.dac_ideal_cm1v5` |
+| DAC's own supply at 1.5 V | 1.4 V | -76.1 dBc | -72.6 dBc | 127 uA | 2.01 uA | `build/signoff/whole.dac_supply` |
 
-The as-drawn row's currents come from a copy of the replica deck with zero-volt sources in front of the sampler and the DAC, run by hand in the follower run folder, so they are not reproduced by a make target; the rows below it are.
+The DAC's third-harmonic current grows toward both ends of the common-mode range: at 1.3 V its cascodes lose headroom at the trough, and at 1.5 V its switches lose gate drive at the crest.
+That is the common-mode dependence that the design review saw in the joined figure.
+Q2's (1.47 uA) and the sampler's (0.99 uA) third-harmonic currents at 1.4 V, and the DAC's DC sweep, come from copies of the decks run by hand in `build/signoff/follower.try2/spec/follower` (folders `wprobe` and `dacsweep`), which no make target reproduces.
 
 ## 4 Replica bench figures
 
@@ -95,8 +99,11 @@ The bench's figures at tt are given in the following table.
 | q2_share | 0.849 | 0.852 | 0.853 |
 | q2_phase_deg | -5.27 | -5.35 | -5.35 |
 
-Codes 0 and 63 read about 1 dB better than code 32 at 1.4 V, because each side's DAC nonlinearity follows its own current and code 32 splits the current about equally, so the differential term is the same at both ends.
-The bench's loads outside the drawn core now match the lane (5 fF on each output, 28 fF on each hold node with the ADC core), where they held the buffer's estimated wire loads a second time. This moved hd3_on_dbc from -71.05 to -70.99 dBc and hd3_open_dbc from -91.07 to -90.29 dBc at 1.4 V (`build/signoff/replica.base` against `build/signoff/replica.cm1v4`).
+Codes 0 and 63 read alike, as they should if each output's DAC term follows the current steered to it, because the whole current on one output gives the same differential term as half on each.
+They read 1.0 dB better than code 32 at 1.4 V and 2.6 dB better at 1.3 V, which these runs do not explain.
+Of the replica current, 85% reaches the output, 5.3 degrees late, at every common mode, and the rest is taken at the Q2 emitter node (M1 below saturation and the node's capacitance).
+The bench's loads outside the drawn core now match the lane (5 fF on each output, 28 fF on each hold node with the ADC core), where they held the buffer's estimated wire loads a second time.
+This moved hd3_on_dbc from -71.05 to -70.99 dBc and hd3_open_dbc from -91.07 to -90.29 dBc at 1.4 V (`build/signoff/replica.base` against `build/signoff/replica.cm1v4`).
 
 ## 5 Open-plate lane
 
@@ -117,6 +124,6 @@ The joined figures at slow_hot are 0.3 dB above the lane bench's 61.2 dBc of the
 
 ## 6 Consequences for the redesign
 
-The DAC's term must come off the output node before the replica can show its worth: more gate drive or a lower stack for the steering switches, or the DAC's current steered into a node that does not swing (the Q2 emitter or a cascode of its own).
+The DAC's term must come off the output node before the replica can show its worth, for example by more gate drive or a lower stack for the steering switches, or by a cascode of its own between the DAC and the output.
 Q2's term falls with Q2's current against the replica current, so more current in Q2 (not more units) or less capacitance on the output, which shrinks Cr and the replica current together.
 Q1's collector headroom, M3 and Q2's VCE are not what limits HD3 at these common modes.
