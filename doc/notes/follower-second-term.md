@@ -21,7 +21,7 @@ Q1's collector-base junction at the crest, M3's drain, Q2's VCE and collector ju
 
 ## 2 Runs
 
-Every run below is at tt with the extracted buffer core (`build/extracted/cislane_buffer.merged.spice`, Magic's capacitances) and the other cells from their schematics.
+Every run below is at tt, except where slow_hot is named, with the extracted buffer core (`build/extracted/cislane_buffer.merged.spice`, Magic's capacitances) and the other cells from their schematics.
 The whole core is the replica bench (`benches/replica.sp`): the lane's blocks with the switch held on by the track keeper, a 960.9375 MHz tone from 50 ohm per side, reltol 1e-6 and trim code 32.
 The linear load is the follower bench (`cislane/follower_bench.py`, which writes its decks into its run folder). Each deck holds a copy of the simulated core in which Q1's and Q2's collectors, Q2's emitters and the M1 and M3 drains are ports, the bias cell, the switch as a 50 ohm resistor in front of the core's own Cs, the lane's sampler and ADC wire loads, and the DAC's DC current (from an operating point of the whole core with the DAC at code 32) drawn by ideal sinks.
 "Follower alone" takes Q2's collector off the output to a 1.5 V source, draws Q2's DC current from the output by an ideal sink and leaves the plates open.
@@ -56,6 +56,27 @@ Each part of the core on the linear load was made ideal in turn with the replica
 | Q1's collector held at its DC voltage | -78.7 dBc | -76.4 dBc | -76.3 dBc |
 | Q1's collector raised by 0.4 V | -79.3 dBc | -76.4 dBc | -76.4 dBc |
 | Source of 1 mohm in place of 50 ohm | -73.9 dBc | -77.7 dBc | -77.3 dBc |
+
+The same runs at slow_hot (`build/signoff/follower.slow_hot`) give the figures in the following table, at 0.8 Vppd unless stated; slow_cold was not run.
+
+| Linear load at slow_hot | 1.3 V | 1.4 V | 1.5 V |
+|---|---|---|---|
+| follower alone | -77.6 dBc | -77.4 dBc | -77.6 dBc |
+| follower alone, 0.4 Vppd | -89.7 dBc | -89.6 dBc | -89.8 dBc |
+| core, joined | -74.1 dBc | -74.3 dBc | -74.4 dBc |
+| core, joined, 0.4 Vppd | -86.9 dBc | -86.4 dBc | -86.9 dBc |
+| core, open | -82.2 dBc | -77.4 dBc | -77.4 dBc |
+| core, open, 0.4 Vppd | -90.1 dBc | -89.8 dBc | -89.6 dBc |
+| Q2 an ideal cascode | -94.8 dBc | -95.7 dBc | -93.8 dBc |
+| Q2's collector lifted | -74.9 dBc | -75.1 dBc | -74.9 dBc |
+| M1 an ideal sink | -67.9 dBc | -67.0 dBc | -67.0 dBc |
+| M3 an ideal sink | -75.0 dBc | -74.9 dBc | -74.9 dBc |
+| Q1's collector held | -74.0 dBc | -74.1 dBc | -74.2 dBc |
+| Q1's collector raised by 0.4 V | -74.1 dBc | -74.3 dBc | -74.6 dBc |
+| source of 1 mohm | -80.7 dBc | -77.2 dBc | -76.6 dBc |
+| ideal linear replica at its null | -91.0 dBc | -92.5 dBc | -90.7 dBc |
+
+At slow_hot too the linear-load core's joined term is Q2's emitter, and Q1's collector, M3 and Q2's VCE move it by at most 1 dB.
 
 With M1 ideal the whole replica current reaches Q2, which over-cancels Q1's current (0.25 mA against 0.12 mA peak) and swings Q2 harder, so the figure falls.
 An ideal linear replica in place of Q2 and Cr, set to the null of Q1's collector current (about 549 fF, which leaves 22% of Q1's current in quadrature), gives -94.3 to -98.1 dBc at 0.8 Vppd, which bounds what a perfect replica could reach with this follower and load.
