@@ -9,10 +9,11 @@ Cislane bias start-up
 * Follower and bias geometry
 * ===========================================================================
 
-* These follow cislane_buffer (Rc, M1 and M3 per side) and cislane_bias
-* (Rcore, Rstart, the vbn diode MNvbn and the mirror MPvbn over MP2).
+* These follow cislane_buffer (Rc, M1 and M3 per side), cislane_bias (Rcore,
+* Rstart, the vbn diode MNvbn, MPvbn and MPdac over MP2) and cislane_trimdac
+* (63 unit sources over the reference MN2).
 .param rc_w        = 10u
-.param rc_l        = 1.3u
+.param rc_l        = 1.6u
 .param rcore_w     = 1u
 .param rcore_l     = 22.8u
 .param rstart_w    = 0.5u
@@ -20,11 +21,14 @@ Cislane bias start-up
 .param m1_w        = 600u
 .param m3_w        = 120u
 .param vbn_diode_w = 20u
-.param vbn_mirror  = 5
+.param vbn_mirror  = 4
+.param dac_units   = 63
+.param dac_unit_w  = 12u
+.param dac_ref_w   = 10.76u
+.param dac_mirror  = 0.75
 
-* The sinks' share of the core current, with M1 taken as saturated and
-* without the DAC's share. The two errors nearly cancel in the present core.
-.csparam follower_per_core = {(m1_w + m3_w) / vbn_diode_w * vbn_mirror}
+* The sinks' and half the DAC's share of the core current, per side
+.csparam follower_per_core = {(m1_w + m3_w) / vbn_diode_w * vbn_mirror + dac_units / 2 * dac_unit_w / dac_ref_w * dac_mirror}
 
 * ===========================================================================
 * Supplies and ramps

@@ -19,10 +19,10 @@ SETTLING_CYCLES = 8
 LARGE_VPPD = 0.8
 SMALL_VPPD = 0.4
 
-# Rc (rppd 10u/1.3u) and Cpd (cap_cmim 25u x 25u) at tt. The extracted core
+# Rc (rppd 10u/1.6u) and Cpd (cap_cmim 25u x 25u) at tt. The extracted core
 # gives its parallel Q1 units no device names, so the collector current is
 # taken from the collector node through the admittance that it drives.
-RC_OHM = 40.78
+RC_OHM = 48.55
 CPD_FARAD = 0.941e-12
 COLLECTOR_SIEMENS = abs(1.0 / RC_OHM + 2j * np.pi * FREQUENCY * CPD_FARAD)
 

@@ -234,6 +234,71 @@ path added the findings M1, L1 and C1, given in the following table.
      - ``doc/notes/comparator-tail-driver.md``, row comp_tail_driver in
        ``signoff/pending``
 
+The review of the drawn core and the trim chain, and a reading of the changed
+plan, added the findings below on the follower's headroom, the layout and the
+start-up and trim rows. Their fixes and covering files are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The follower's open-replica HD3 of -91.1 dBc is two terms of about
+       -72 dBc cancelling, M1 runs below saturation at every corner and Q2's
+       VCE falls to 0.26 V at the trough.
+     - serious
+     - The second term found with runs: the trim DAC's nonlinear current on
+       the output node, then Q2's VBE against the replica current. M1
+       saturated at every corner by a vb2 that follows its VDSsat.
+     - ``cislane/follower_bench.py`` and ``benches/follower_whole.sp``
+       (``make follower``), ``benches/replica.sp`` (row replica_hd3),
+       ``benches/lane.sp`` (rows m1_saturation, q2_headroom, sfdr)
+   * - R12
+     - The Q2 row, the M3 pair and the M1 centroids of the drawn core are not
+       common-centroid.
+     - moderate
+     - Q2 interleaved between end dummies, sink rows mirrored.
+     - ``tests/test_layout_centroid.py``, LVS of
+       ``signoff/cislane_buffer.toml``
+   * - R16
+     - Row startup_current divides the Rc drop by a fixed 40 ohm.
+     - minor
+     - The current is read from copies of Rc at the corner.
+     - ``benches/startup.sp`` (row startup_current)
+   * - R17
+     - The trim step is PTAT by design, and its window spans five
+       temperatures.
+     - analysis
+     - Step measured again with M1 saturated. offset_corner covers the drift.
+     - ``cislane/trim_bench.py`` (rows trim_step, offset_corner)
+   * - R18
+     - The cold troughs cannot hold a fixed M1 margin and Q2's VCE together.
+     - serious
+     - vb2 from a VGS difference of two M1-sized devices, so Ve2 follows
+       M1's VDSsat, and Q2 as eight units a side.
+     - ``benches/lane.sp`` (rows m1_saturation, q2_headroom),
+       ``doc/notes/follower-headroom.md``
+   * - R19
+     - A much wider M1 shunts the replica current through its drain
+       capacitance.
+     - serious
+     - M1 kept at 600 um a side; its margin comes from vb2.
+     - ``benches/replica.sp`` (q2_share, q2_phase_deg)
+   * - R22
+     - A saturated M1 carries its whole mirror ratio, which takes the
+       follower current over 5 mA at fast_hot.
+     - moderate
+     - The vbn mirror set from 20 to 16 units, so M1 carries about 2.1 mA
+       at tt.
+     - ``benches/startup.sp`` (row startup_current), ``benches/lane.sp``
+       (row power)
+
 2 Status
 --------
 

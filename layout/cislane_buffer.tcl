@@ -15,7 +15,7 @@
 # unit sizes are set in layout/pcells.py
 
 set q1_units  10
-set q2_units   4
+set q2_units   8
 set m1_units  15
 set m3_units   3
 set cr_units   8
@@ -515,9 +515,10 @@ foreach side {p n} sign {-1 1} {
     place cislane_rc R${side}c $rc_left $rc_y
     set col_x [expr {$sign * ($side_x + 22.0)}]
     set vcca_x [expr {$sign * ($side_x + 14.2)}]
-    rect metal1 [expr {$col_x - 0.8}] [expr {$rc_y + 1.43}] [expr {$col_x + 0.8}] [expr {$rc_y + 2.5}]
-    vias 1 3 [expr {$col_x - 0.7}] [expr {$rc_y + 1.8}] [expr {$col_x + 0.7}] [expr {$rc_y + 2.4}]
-    rect metal3 [expr {$col_x - 0.8}] [expr {$rc_y + 1.8}] [expr {$col_x + 0.8}] [expr {$q1_up(col$side) + 0.5}]
+    set col_y [expr {$rc_y + $unit(cislane_rc,top_terminal)}]
+    rect metal1 [expr {$col_x - 0.8}] $col_y [expr {$col_x + 0.8}] [expr {$col_y + 1.07}]
+    vias 1 3 [expr {$col_x - 0.7}] [expr {$col_y + 0.37}] [expr {$col_x + 0.7}] [expr {$col_y + 0.97}]
+    rect metal3 [expr {$col_x - 0.8}] [expr {$col_y + 0.37}] [expr {$col_x + 0.8}] [expr {$q1_up(col$side) + 0.5}]
     rect metal1 [expr {$vcca_x - 0.8}] [expr {$rc_y - 1.2}] [expr {$vcca_x + 0.8}] [expr {$rc_y - 0.13}]
     vias 1 4 [expr {$vcca_x - 0.7}] [expr {$rc_y - 1.1}] [expr {$vcca_x + 0.7}] [expr {$rc_y - 0.5}]
     rect metal4 [expr {$vcca_x - 0.8}] [expr {$rc_y - 1.2}] [expr {$vcca_x + 0.8}] [expr {$q1_up(vcca) + 0.5}]

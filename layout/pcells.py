@@ -4,9 +4,10 @@
 #
 # klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 #
-# The finger geometry of each MOS unit is written to pcells.tcl beside the
-# GDS, and the placement script reads it, so a new W, L or ng needs no edit
-# of layout/cislane_buffer.tcl.
+# The finger geometry of each MOS unit and the upper terminal of Rc are
+# written to pcells.tcl beside the GDS, and the placement script reads them,
+# so a new W, L or ng, or a new length of Rc, needs no edit of
+# layout/cislane_buffer.tcl.
 
 import os
 
@@ -17,7 +18,7 @@ DEVICES = [
     ("cislane_m3_unit",   "nmos", {"model": "sg13_lv_nmos", "w": "40u", "l": "0.5u", "ng": "10"}),
     ("cislane_cap_unit",  "cmim", {"model": "cap_cmim", "w": "8.12u", "l": "8.12u"}),
     ("cislane_cap_decap", "cmim", {"model": "cap_cmim", "w": "25u", "l": "25u"}),
-    ("cislane_rc",        "rppd", {"model": "res_rppd", "w": "10u", "l": "1.3u", "b": "0"}),
+    ("cislane_rc",        "rppd", {"model": "res_rppd", "w": "10u", "l": "1.6u", "b": "0"}),
 ]
 
 ACTIV   = (1, 0)
@@ -57,6 +58,14 @@ def unit_geometry(layout, cell):
     ]
 
 
+def resistor_geometry(layout, cell):
+    """Tcl line with the lower edge of a resistor's upper terminal strip."""
+    strips = sorted(boxes(layout, cell, METAL1), key=lambda box: box.bottom)
+    if len(strips) != 2:
+        raise SystemExit(f"{cell.name}: {len(strips)} Metal1 strips, not two terminals")
+    return [f"set unit({cell.name},top_terminal) {strips[1].bottom:.3f}"]
+
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -72,6 +81,8 @@ for name, pcell, parameters in DEVICES:
     layout.cell(static).name = name
     if pcell == "nmos":
         geometry += unit_geometry(layout, layout.cell(static))
+    elif pcell == "rppd":
+        geometry += resistor_geometry(layout, layout.cell(static))
 
 layout.write(out)
 with open(os.path.splitext(out)[0] + ".tcl", "w") as tcl:

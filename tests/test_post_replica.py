@@ -110,8 +110,8 @@ def test_swing_is_the_peak_of_the_tone(tmp_path):
 
 
 def test_collector_admittance_of_rc_and_cpd():
-    # 1/40.78 ohm and 5.68 mS of 0.941 pF at 960.9375 MHz, in quadrature
-    assert post_replica.COLLECTOR_SIEMENS == pytest.approx(25.17e-3, rel=2e-3)
+    # 1/48.55 ohm and 5.68 mS of 0.941 pF at 960.9375 MHz, in quadrature
+    assert post_replica.COLLECTOR_SIEMENS == pytest.approx(21.37e-3, rel=2e-3)
 
 
 # ============================================================================

@@ -76,41 +76,36 @@ C {devices/lab_pin.sym} 1980 270 0 0 {name=l133 sig_type=std_logic lab=start_sou
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l134 sig_type=std_logic lab=ngate}
 T {20 kohm, bounds the kick and shows
 the start-up current} 1940 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MPvbn l=2u w=5u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MPvbn l=2u w=5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l135 sig_type=std_logic lab=vcca}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l136 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l137 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l138 sig_type=std_logic lab=vcca}
-T {20 units, 100 uA at tt} 2660 55 0 0 0.2 0.2 {}
+T {16 units, 80 uA at tt, M1 saturated at its 30:1 ratio} 2660 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MNvbn l=0.5u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 270 0 0 {name=l139 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l140 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2720 330 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {5 sink units, 20 uA each at tt} 2660 355 0 0 0.2 0.2 {}
+T {5 sink units, 16 uA each at tt} 2660 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3150 300 0 0 {name=Cvbn w=50u l=50u m=2 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 3150 270 0 0 {name=l143 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 3150 330 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {7.5 pF, quiets vbn under 300 sink
 gates} 3110 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3750 0 0 0 {name=MPvb2 l=2u w=5u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3750 0 0 0 {name=MPvb2 l=2u w=5u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 -30 0 0 {name=l145 sig_type=std_logic lab=vcca}
 C {devices/lab_pin.sym} 3730 0 0 0 {name=l146 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 3770 30 0 0 {name=l147 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 3770 0 0 0 {name=l148 sig_type=std_logic lab=vcca}
-T {12 units, 60 uA at tt} 3710 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3780 300 0 0 {name=Rvb2 w=1u l=13u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {devices/lab_pin.sym} 3780 270 0 0 {name=l149 sig_type=std_logic lab=vb2}
-C {devices/lab_pin.sym} 3780 330 0 0 {name=l150 sig_type=std_logic lab=vbe}
-T {3.4 kohm, PTAT drop puts Q2
-emitter at 0.15 V} 3740 355 0 0 0.2 0.2 {}
+T {20 units, 100 uA at tt} 3710 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3750 550 0 0 {name=Qvb2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3770 520 0 0 {name=l151 sig_type=std_logic lab=vbe}
-C {devices/lab_pin.sym} 3730 550 0 0 {name=l152 sig_type=std_logic lab=vbe}
-C {devices/lab_pin.sym} 3770 580 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3770 520 0 0 {name=l151 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 3730 550 0 0 {name=l152 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 3770 580 0 0 {name=l153 sig_type=std_logic lab=vshift}
 C {devices/lab_pin.sym} 3770 550 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {one unit at a quarter of Q2
-density, Rvb2 adds the difference} 3710 605 0 0 0.2 0.2 {}
+T {one unit, a VBE above vshift,
+at a third of Q2 density} 3710 605 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 300 0 0 {name=Cvb2 w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 4200 270 0 0 {name=l155 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 4200 330 0 0 {name=l156 sig_type=std_logic lab=vss}
@@ -129,3 +124,35 @@ C {devices/lab_pin.sym} 5420 330 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5420 300 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {copy of MN1, sinks 20 uA from the
 preamplifier only in test mode} 5360 355 0 0 0.2 0.2 {}
+T {Q2 base bias: vshift is VGS(Mw) less VGS(Mf),
+about 1.6 VDSsat of M1, so the Q2 emitter follows M1 VDSsat over corners} 6000 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 0 0 0 {name=MPw l=2u w=5u ng=1 m=28 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -30 0 0 {name=l165 sig_type=std_logic lab=vcca}
+C {devices/lab_pin.sym} 5980 0 0 0 {name=l166 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 6020 30 0 0 {name=l167 sig_type=std_logic lab=vwide}
+C {devices/lab_pin.sym} 6020 0 0 0 {name=l168 sig_type=std_logic lab=vcca}
+T {28 units, 140 uA into Mw} 5960 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 300 0 0 {name=Mw l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 270 0 0 {name=l169 sig_type=std_logic lab=vwide}
+C {devices/lab_pin.sym} 5980 300 0 0 {name=l170 sig_type=std_logic lab=vwide}
+C {devices/lab_pin.sym} 6020 330 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6020 300 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {one M1 finger at ten times M1 density} 5960 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 0 0 0 {name=MPd l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6620 -30 0 0 {name=l173 sig_type=std_logic lab=vcca}
+C {devices/lab_pin.sym} 6580 0 0 0 {name=l174 sig_type=std_logic lab=vfollow}
+C {devices/lab_pin.sym} 6620 30 0 0 {name=l175 sig_type=std_logic lab=vfollow}
+C {devices/lab_pin.sym} 6620 0 0 0 {name=l176 sig_type=std_logic lab=vcca}
+T {diode keeps Mf drain within the lv rating} 6560 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 300 0 0 {name=Mf l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6620 270 0 0 {name=l177 sig_type=std_logic lab=vfollow}
+C {devices/lab_pin.sym} 6580 300 0 0 {name=l178 sig_type=std_logic lab=vwide}
+C {devices/lab_pin.sym} 6620 330 0 0 {name=l179 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 6620 300 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {four M1 fingers near M1 density} 6560 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 600 0 0 {name=Ms l=0.5u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6620 570 0 0 {name=l181 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 6580 600 0 0 {name=l182 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 6620 630 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6620 600 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {ten vbn units sink Mf and Qvb2} 6560 655 0 0 0.2 0.2 {}

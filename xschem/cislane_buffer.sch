@@ -20,10 +20,10 @@ C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=vb2}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=vcca}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=vss}
 T {Side p} 0 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rpc w=10u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rpc w=10u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vcca}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=colp}
-T {Rc 41 ohm: 0.14 V at 3.45 mA keeps VCE(Q1) under 1.5 V at fast_cold} 30 -20 0 0 0.2 0.2 {}
+T {Rc 49 ohm: 0.15 V at 3.1 mA keeps VCE(Q1) under 1.5 V at fast_cold and shortens its self-heating tail after a trim step} 30 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=Cpd model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=colp}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=vss}
@@ -99,7 +99,47 @@ C {devices/lab_pin.sym} 580 470 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 540 500 0 0 {name=l58 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 580 530 0 0 {name=l59 sig_type=std_logic lab=emitp}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {Q2: four units at 0.6 mA, VCE of 0.2 V at the trough} 200 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 610 0 0 {name=Qp2_4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 580 0 0 {name=l381 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 180 610 0 0 {name=l382 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 220 640 0 0 {name=l383 sig_type=std_logic lab=emitp}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l384 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 320 610 0 0 {name=Qp2_5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 340 580 0 0 {name=l385 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 300 610 0 0 {name=l386 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 340 640 0 0 {name=l387 sig_type=std_logic lab=emitp}
+C {devices/lab_pin.sym} 340 610 0 0 {name=l388 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 440 610 0 0 {name=Qp2_6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 460 580 0 0 {name=l389 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l390 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 460 640 0 0 {name=l391 sig_type=std_logic lab=emitp}
+C {devices/lab_pin.sym} 460 610 0 0 {name=l392 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 560 610 0 0 {name=Qp2_7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 580 580 0 0 {name=l393 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 540 610 0 0 {name=l394 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l395 sig_type=std_logic lab=emitp}
+C {devices/lab_pin.sym} 580 610 0 0 {name=l396 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 1610 0 0 {name=Qn2_4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 1580 0 0 {name=l397 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 180 1610 0 0 {name=l398 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 220 1640 0 0 {name=l399 sig_type=std_logic lab=emitn}
+C {devices/lab_pin.sym} 220 1610 0 0 {name=l400 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 320 1610 0 0 {name=Qn2_5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 340 1580 0 0 {name=l401 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 300 1610 0 0 {name=l402 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 340 1640 0 0 {name=l403 sig_type=std_logic lab=emitn}
+C {devices/lab_pin.sym} 340 1610 0 0 {name=l404 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 440 1610 0 0 {name=Qn2_6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 460 1580 0 0 {name=l405 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 420 1610 0 0 {name=l406 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 460 1640 0 0 {name=l407 sig_type=std_logic lab=emitn}
+C {devices/lab_pin.sym} 460 1610 0 0 {name=l408 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 560 1610 0 0 {name=Qn2_7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 580 1580 0 0 {name=l409 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 540 1610 0 0 {name=l410 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 580 1640 0 0 {name=l411 sig_type=std_logic lab=emitn}
+C {devices/lab_pin.sym} 580 1610 0 0 {name=l412 sig_type=std_logic lab=vss}
+T {Q2: eight units at 0.27 mA, half the density of four, so less of the trough goes inside the device} 200 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=Cpr_0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 470 0 0 {name=l61 sig_type=std_logic lab=repp}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l62 sig_type=std_logic lab=emitp}
@@ -200,7 +240,7 @@ C {devices/lab_pin.sym} 1900 670 0 0 {name=l133 sig_type=std_logic lab=emitp}
 C {devices/lab_pin.sym} 1860 700 0 0 {name=l134 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1900 730 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 700 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {M1: 15 units of ten 4 um fingers (2.5 mA), five times the peak replica current, low density for 0.15 V of VDS} 200 770 0 0 0.2 0.2 {}
+T {M1: 15 units of ten 4 um fingers, 2.1 mA at its 30:1 ratio, saturated because vb2 follows its VDSsat} 200 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=Mp3_0 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 820 0 0 {name=l137 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 180 850 0 0 {name=l138 sig_type=std_logic lab=vbn}
@@ -216,7 +256,7 @@ C {devices/lab_pin.sym} 460 820 0 0 {name=l145 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 420 850 0 0 {name=l146 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 460 880 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 850 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {M3: three units of ten 4 um fingers (0.65 mA), the rest of the follower bias} 200 920 0 0 0.2 0.2 {}
+T {M3: three units of ten 4 um fingers (0.5 mA), the rest of the follower bias} 200 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 850 0 0 {name=Cps_0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 820 0 0 {name=l149 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 800 880 0 0 {name=l150 sig_type=std_logic lab=vss}
@@ -231,10 +271,10 @@ C {devices/lab_pin.sym} 1160 820 0 0 {name=l155 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {Cs: 4 units of 100 fF, kT/C of 144 uVrms differential} 800 920 0 0 0.2 0.2 {}
 T {Side n} 0 840 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rnc w=10u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rnc w=10u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l157 sig_type=std_logic lab=vcca}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l158 sig_type=std_logic lab=coln}
-T {Rc 41 ohm: 0.14 V at 3.45 mA keeps VCE(Q1) under 1.5 V at fast_cold} 30 980 0 0 0.2 0.2 {}
+T {Rc 49 ohm: 0.15 V at 3.1 mA keeps VCE(Q1) under 1.5 V at fast_cold and shortens its self-heating tail after a trim step} 30 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cnd model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1120 0 0 {name=l159 sig_type=std_logic lab=coln}
 C {devices/lab_pin.sym} 0 1180 0 0 {name=l160 sig_type=std_logic lab=vss}
@@ -310,7 +350,7 @@ C {devices/lab_pin.sym} 580 1470 0 0 {name=l213 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 540 1500 0 0 {name=l214 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 580 1530 0 0 {name=l215 sig_type=std_logic lab=emitn}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {Q2: four units at 0.6 mA, VCE of 0.2 V at the trough} 200 1570 0 0 0.2 0.2 {}
+T {Q2: eight units at 0.27 mA, half the density of four, so less of the trough goes inside the device} 200 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=Cnr_0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l217 sig_type=std_logic lab=repn}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l218 sig_type=std_logic lab=emitn}
@@ -411,7 +451,7 @@ C {devices/lab_pin.sym} 1900 1670 0 0 {name=l289 sig_type=std_logic lab=emitn}
 C {devices/lab_pin.sym} 1860 1700 0 0 {name=l290 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1900 1730 0 0 {name=l291 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 1700 0 0 {name=l292 sig_type=std_logic lab=vss}
-T {M1: 15 units of ten 4 um fingers (2.5 mA), five times the peak replica current, low density for 0.15 V of VDS} 200 1770 0 0 0.2 0.2 {}
+T {M1: 15 units of ten 4 um fingers, 2.1 mA at its 30:1 ratio, saturated because vb2 follows its VDSsat} 200 1770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1850 0 0 {name=Mn3_0 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1820 0 0 {name=l293 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 180 1850 0 0 {name=l294 sig_type=std_logic lab=vbn}
@@ -427,7 +467,7 @@ C {devices/lab_pin.sym} 460 1820 0 0 {name=l301 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 420 1850 0 0 {name=l302 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 460 1880 0 0 {name=l303 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 1850 0 0 {name=l304 sig_type=std_logic lab=vss}
-T {M3: three units of ten 4 um fingers (0.65 mA), the rest of the follower bias} 200 1920 0 0 0.2 0.2 {}
+T {M3: three units of ten 4 um fingers (0.5 mA), the rest of the follower bias} 200 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1850 0 0 {name=Cns_0 model=cap_cmim w=8.12u l=8.12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1820 0 0 {name=l305 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 800 1880 0 0 {name=l306 sig_type=std_logic lab=vss}
