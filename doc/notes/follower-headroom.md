@@ -12,7 +12,8 @@ The changes are given in the following table.
 | Q2 (cislane_buffer) | 4 units a side | 8 units a side | Half the current density, so about 35 mV less of the trough is lost inside the device at tt |
 | vb2 (cislane_bias) | Qvb2 diode under Rvb2 (3.4 kohm rppd), 60 uA | VGS difference of two M1-sized devices under Qvb2, 100 uA | Ve2 follows M1's VDSsat over process and temperature |
 | vbn mirror MPvbn (cislane_bias) | 20 units | 16 units | A saturated M1 carries its whole 30:1 ratio (design review R22) |
-| M1, M3, Rc, Cr, Cs | unchanged | unchanged | M1 stays at 600 um a side, below 0.5 pF on the Q2 emitter (R19) |
+| Rc (cislane_buffer) | rppd 10u/1.3u, 41 ohm | rppd 10u/1.6u, 49 ohm | Less VCE on Q1, so less self-heating tail after a trim step (section 4) |
+| M1, M3, Cr, Cs | unchanged | unchanged | M1 stays at 600 um a side, below 0.5 pF on the Q2 emitter (R19) |
 
 The vb2 generator works as a wide-swing cascode bias does.
 Mw, one 4 um finger of M1's size, runs as a diode at ten times M1's current density (140 uA).
@@ -65,3 +66,11 @@ At tt and the slow corners the lane lost 0.7 to 2.7 dB of SFDR, and it gained 0.
 The follower's third harmonic is set by the trim DAC's current on the output node and by Q2's VBE against the replica current (`follower-second-term.md`), and neither is a headroom term.
 Runs of the replica bench's joined case with the DAC's units replaced by ideal sinks (deck outside the project, schematic buffer with 60 fF of wiring on each output) put the follower with the new bias about 3.5 dB behind the old one at tt and slow_cold, and moving Ve2 down by 25 to 55 mV did not recover it, so the loss does not come from Q2's smaller VCE.
 It was not traced further.
+
+## 4 Trim DAC settling
+
+With Rc still at 41 ohm the DAC step bench at tt gave 0.0753 mV at the controller's bit-2 wait, against row dac_settling's 0.075 mV (`build/signoff/new.dacstep_tt`), where the sign-off run of e8c91ec had 0.0734 mV.
+The error is the self-heating tail of Q1 after the step, which scales with Q1's VCE, and the lower follower current made the step itself about 8% larger (0.357 mV for bit 0 at tt).
+Copies of that run's deck with Rc's rppd lengthened, run outside the project, gave 0.0728 mV at 1.5 um (47 ohm) and 0.0715 mV at 1.6 um (49 ohm).
+Rc is now 1.6 um long, which takes about 35 mV more from VCE(Q1), lowers the largest VCE at fast_cold and leaves Q1's collector-base junction forward-biased by about 0.09 V at the slow_hot crest.
+Q1's collector held at its DC voltage or raised by 0.4 V moved the follower's HD3 on a linear load by under 1 dB (`follower-second-term.md`, section 3), so the crest is not a linearity term at this depth.
