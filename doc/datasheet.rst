@@ -68,12 +68,12 @@ in ``xschem/``, and carries the estimated wire loads on the nets between them.
      - Supply
    * - cislane_buffer
      - Per side: follower Q1 as 10 separate npn13G2 units, collector resistor
-       Rc (rppd, 41 ohm) with 0.9 pF of MIM decoupling, cascode injector Q2
-       (four separate units), replica Cr of eight 100 fF cap_cmim units sized
+       Rc (rppd, 49 ohm) with 0.9 pF of MIM decoupling, cascode injector Q2
+       (eight separate units), replica Cr of eight 100 fF cap_cmim units sized
        for the whole output node, sinks M1 (15 units of 40u/0.5u under Q2,
-       designed for 2.5 mA) and M3 (3 units at the output, designed for
-       0.65 mA), sampling Cs of four 100 fF units. Drawn, with dummies that the
-       schematic shorts
+       2.1 mA at tt, saturated at every corner) and M3 (3 units at the output,
+       0.5 mA at tt), sampling Cs of four 100 fF units. Drawn, with dummies
+       that the schematic shorts
      - VCCA
    * - cislane_sampler
      - Two bootstrapped sg13_lv NMOS switches with cross-coupled dummies, a
@@ -102,8 +102,10 @@ in ``xschem/``, and carries the estimated wire loads on the nets between them.
      - VDD, current from idac
    * - cislane_bias
      - Beta multiplier (rppd) with start-up, vbn for the sinks, vb2 for the
-       cascode bases, the 15 uA DAC reference idac and the 20 uA
-       preamplifier bias icomp
+       cascode bases (a VBE above the VGS difference of two M1-sized devices
+       at tenfold and unit current density, so the Q2 emitter follows M1's
+       VDSsat), the 15 uA DAC reference idac and the 20 uA preamplifier bias
+       icomp
      - VCCA
 
 The controller ``rtl/cislane_trim.sv`` is SystemVerilog. It runs on the lane

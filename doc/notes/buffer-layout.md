@@ -92,3 +92,26 @@ DRC is clean, LVS matches 122 devices and 12 ports, and the area is 34010 um2 ag
 The script was also run on two netlists of other counts, written outside the repository: Q2 6, M1 16, M3 2 and Cr 7, and Q2 8, M1 20 at L = 0.25 um, M3 4 and Cr 9.
 Both passed DRC and LVS, and every pair's centroid distance was 0.000 um.
 They gave 60.7 and 83.6 fF of wiring on outp, the second with four M3 risers a side and a Q2 row of 18 units.
+
+## Q2 at eight units a side and Rc at 1.6 um
+
+The follower's headroom change (`follower-headroom.md`) doubled Q2 to eight units a side and lengthened Rc from 1.3 to 1.6 um, and only the counts at the top of `layout/cislane_buffer.tcl` and the length in `layout/pcells.py` changed.
+The placement script's Rc contacts now follow the resistor's upper terminal, which `layout/pcells.py` writes to `pcells.tcl`, so a new length needs no edit of their offsets.
+The Q2 row is 16 units in ABBA order between its two end dummies, and every centroid distance that the test prints is still 0.000 um.
+DRC is clean, LVS matches 130 devices and 12 ports and the area is 34010 um2 (`signoff run signoff/cislane_buffer.toml --only drc,lvs`).
+
+The wiring capacitances of that extraction are given in the following table, beside the redrawn core with four Q2 units.
+
+| Net | Q2 four units | Q2 eight units |
+|-----|---------------|----------------|
+| outp | 62.1 fF | 69.4 fF |
+| outn | 62.5 fF | 71.1 fF |
+| outp to outn | 8.1 fF | 10.1 fF |
+| emitp | 227.8 fF | 243.6 fF |
+| emitn | 234.7 fF | 249.4 fF |
+| emitp to emitn | 61.7 fF | 64.6 fF |
+| repp, repn | 47.5 fF | 47.5 fF |
+| Whole core | 932 fF | 988 fF |
+
+With M1's drain (about 0.41 fF per um of width, 245 fF, from the kit's PSP model at tt) and the eight Q2 emitters, the Q2 emitter node carries an estimated 0.52 pF, against the 0.5 pF that the replica's quadrature loss allows (design review R19).
+The replica bench's q2_share and q2_phase_deg show what that node takes from the replica current.

@@ -27,16 +27,16 @@ The sweep showed the margin of Ve2 over M1's VDSsat within 0.03 to 0.06 V at eve
 
 ## 2 Stack after the change
 
-The following table gives the stack from one lane bench run per corner (`signoff sim signoff/cislane.toml lane --corner CORNER --out build/signoff/new.lane_CORNER`, mission mode, full scale, code 32, no mismatch, extracted core with eight Q2 units, other cells from their schematics).
-Trough, Ve2 and Q2's VCE are node voltages, VDSsat and M1's current come from the bench's copies of M1, and Q2's VCE inside the device is estimated as in `follower-stack-table.md` (section 4), with the unit current over eight units.
+The following table gives the stack from the lane bench of the clean-clone sign-off run of commit 2b88519 (mission mode, full scale, code 32, no mismatch, extracted core with eight Q2 units and Rc at 49 ohm, other cells from their schematics).
+Trough, Ve2, Q2's VCE and Q1's VCB are node voltages, VDSsat and M1's current come from the bench's copies of M1, and Q2's VCE inside the device is estimated as in `follower-stack-table.md` (section 4), with the unit current over eight units.
 
 | Corner    | Trough  | Ve2 at rest | Least Ve2 | VDSsat  | M1 current | M1 least margin | Q2 VCE, least | Q2 VCE inside, estimate | Q1 VCB, least |
 |-----------|---------|-------------|-----------|---------|------------|-----------------|---------------|-------------------------|---------------|
-| tt        | 0.361 V | 0.197 V     | 0.182 V   | 0.148 V | 2.09 mA    | +0.033 V        | 0.167 V       | 0.133 V                 | +0.047 V      |
-| slow_cold | 0.328 V | 0.170 V     | 0.151 V   | 0.121 V | 1.44 mA    | +0.031 V        | 0.162 V       | 0.136 V                 | +0.003 V      |
-| slow_hot  | 0.421 V | 0.215 V     | 0.196 V   | 0.183 V | 2.27 mA    | +0.013 V        | 0.210 V       | 0.167 V                 | -0.053 V      |
-| fast_cold | 0.324 V | 0.187 V     | 0.175 V   | 0.131 V | 2.17 mA    | +0.044 V        | 0.140 V       | 0.110 V                 | +0.126 V      |
-| fast_hot  | 0.420 V | 0.255 V     | 0.243 V   | 0.197 V | 3.30 mA    | +0.046 V        | 0.169 V       | 0.121 V                 | +0.065 V      |
+| tt        | 0.361 V | 0.197 V     | 0.182 V   | 0.148 V | 2.09 mA    | +0.033 V        | 0.167 V       | 0.133 V                 | +0.020 V      |
+| slow_cold | 0.328 V | 0.170 V     | 0.151 V   | 0.121 V | 1.44 mA    | +0.031 V        | 0.162 V       | 0.136 V                 | -0.018 V      |
+| slow_hot  | 0.421 V | 0.215 V     | 0.196 V   | 0.183 V | 2.27 mA    | +0.013 V        | 0.210 V       | 0.167 V                 | -0.084 V      |
+| fast_cold | 0.324 V | 0.187 V     | 0.175 V   | 0.131 V | 2.17 mA    | +0.044 V        | 0.140 V       | 0.110 V                 | +0.100 V      |
+| fast_hot  | 0.420 V | 0.255 V     | 0.243 V   | 0.197 V | 3.30 mA    | +0.046 V        | 0.169 V       | 0.121 V                 | +0.026 V      |
 
 M1 is saturated over the whole cycle at every corner (row m1_saturation), least at slow_hot.
 Q2 keeps 0.14 to 0.21 V at the trough, against 0.21 to 0.34 V before, and 0.11 to 0.17 V inside the device, against 0.14 to 0.27 V.
