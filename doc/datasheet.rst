@@ -152,7 +152,7 @@ The lane pins are given in the following table.
      - in
      - VDD
      - Offset code, trim5 the most significant bit. A higher code lowers
-       holdp less holdn by about 0.3 mV a step at tt
+       holdp less holdn by about 0.37 mV a step at tt
    * - cmp
      - out
      - VDD
@@ -301,11 +301,9 @@ and their misses are open items (section 9).
 ----------------------------
 
 Every figure in this section comes from the clean-clone sign-off run of commit
-e8c91ec (``signoff run`` on ``signoff/cislane.toml`` and
-``signoff/cislane_buffer.toml``). Its figures equal those of the runs of
-commits bfe964a and 349da60, except that two trim searches (tt sample 10 and
-sample 5 of the ss search) reached other codes once bits 1 and 0 waited a
-cycle longer, within the same ranges. The source column says what was simulated:
+70cdc8f (``signoff run`` on ``signoff/cislane.toml`` and
+``signoff/cislane_buffer.toml``), whose figures equal those of the
+clean-clone run of commit 2b88519 of the same design. The source column says what was simulated:
 "schematic cells, extracted core" is every cell from its schematic around the
 extracted buffer core (Magic's capacitances, parallel MOS fingers merged),
 "extracted" is the extracted buffer core alone, and "schematic" is schematic
@@ -334,7 +332,7 @@ following table.
      - Source
    * - function_typical, SINAD (dB)
      - at least 44
-     - 65.79
+     - 64.26
      -
      -
      -
@@ -342,15 +340,15 @@ following table.
      - schematic cells, extracted core
    * - function, SINAD (dB)
      - at least 44
-     - 65.79
-     - 61.07
-     - 60.76
-     - 66.63
-     - 61.74
+     - 64.26
+     - 58.69
+     - 60.01
+     - 67.30
+     - 62.29
      - schematic cells, extracted core
    * - sfdr_typical, SFDR (dBc)
      - at least 50
-     - 66.56
+     - 65.03
      -
      -
      -
@@ -358,23 +356,23 @@ following table.
      - schematic cells, extracted core
    * - sfdr, SFDR (dBc)
      - at least 50
-     - 66.56
-     - 61.55
-     - 61.16
-     - 67.20
-     - 61.85
+     - 65.03
+     - 58.94
+     - 60.47
+     - 68.07
+     - 62.40
      - schematic cells, extracted core
    * - buffer_sfdr, core alone (dBc)
      - at least 50
-     - 70.51
-     - 64.23
-     - 64.07
-     - 75.36
-     - 64.16
+     - 68.71
+     - 61.71
+     - 63.27
+     - 74.67
+     - 65.08
      - extracted
    * - replica_hd3, HD3 joined against open, stretch (dB)
      - at least 10
-     - -20.02, missed
+     - -17.25, missed
      -
      -
      -
@@ -386,17 +384,103 @@ drives the follower pair alone from 50 ohm into its sampling capacitors, with
 the hold nodes joined to the outputs through 50 ohm, the bias from
 cislane_bias and the DAC's half-scale current from cislane_trimdac. The
 replica bench runs the buffer with the switch held on at reltol 1e-6 and
-reads the follower's HD3 with the replica joined (-71.0 dBc) and left open
-(-91.1 dBc). The replica cancels most of the follower's collector current
-swing (0.10 mA joined against 0.92 mA open) but costs HD3, so the stretch row
-is missed (``doc/notes/replica-sizing.md``). At tt the largest spur of the
-held samples is the third harmonic at -66.6 dBc, with the second at
--74.5 dBc.
+reads the follower's HD3 with the replica joined (-69.1 dBc) and left open
+(-86.3 dBc) at 0.8 Vppd, and at 0.4 Vppd (-83.0 and -89.4 dBc). The joined
+figure grows 2.3 dB per dB of input and the open one 0.5 dB per dB, so the
+open figure is a partial cancellation, not a clean follower. The replica
+cancels the follower's collector current swing (0.015 mA joined against
+0.93 mA open), and 96% of the replica current reaches the output, 4.0 degrees
+late. Codes 0 and 63 read -70.0 dBc joined. The joined HD3 is set by the trim
+DAC's current on the output node and then by Q2's VBE against the replica
+current, so the stretch row is missed (``doc/notes/follower-second-term.md``,
+``doc/notes/replica-attempts.md``).
+
+The follower's sinks M1 are saturated at every corner, and the lane bench
+prints their least margin and Q2's least VCE over the held window, given in
+the following table with the stack's other figures in
+``doc/notes/follower-headroom.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Source
+   * - m1_saturation, M1's least VDS less VDSsat (V)
+     - at least 0
+     - 0.033
+     - 0.031
+     - 0.013
+     - 0.044
+     - 0.046
+     - schematic cells, extracted core
+   * - q2_headroom, Q2's least VCE, reported (V)
+     - none
+     - 0.167
+     - 0.162
+     - 0.210
+     - 0.140
+     - 0.169
+     - schematic cells, extracted core
+
+The replica costs the held samples some SFDR, because of the DAC's term. The
+lane with the replica plates joined and left open (``make replica-worth``,
+outside CI) gives the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Plates
+     - SFDR (dBc)
+     - SINAD (dB)
+     - HD3, end of hold (dBc)
+     - HD3, sampling instant (dBc)
+   * - tt
+     - joined
+     - 65.3
+     - 64.5
+     - -65.3
+     - -68.5
+   * - tt
+     - open
+     - 69.9
+     - 67.8
+     - -69.9
+     - -84.4
+   * - slow_hot
+     - joined
+     - 60.3
+     - 59.9
+     - -60.3
+     - -64.5
+   * - slow_hot
+     - open
+     - 64.8
+     - 63.9
+     - -64.8
+     - -71.2
+
+These figures come from ``make replica-worth`` at commit 70cdc8f
+(``build/signoff/replica_worth``, lane cells around the extracted core, the
+deck instantiating the lane's blocks itself), not from the sign-off run. The
+same target before the headroom change gave 61.5 dBc joined at slow_hot, with
+the follower's HD3 at -66.5 dBc at the sampling instant and -61.5 dBc at the
+end of hold, against -64.5 and -60.3 dBc now.
+
+At tt the largest spur of the held samples is the third harmonic at
+-65.0 dBc.
 
 .. figure:: figures/lane_spectrum_tt.png
 
    Spectrum of the 64 held samples at tt for a 960.9375 MHz input of
-   0.8 Vppd (lane bench, clean-clone sign-off run of commit e8c91ec, lane
+   0.8 Vppd (lane bench, clean-clone sign-off run of commit 70cdc8f, lane
    cells around the extracted buffer core). The fundamental folds to bin 5.
 
 4.2 Small signal and noise
@@ -419,19 +503,19 @@ the following table.
      - Source
    * - bandwidth, source to held node, -3 dB (GHz)
      - at least 1.6
-     - 2.89
-     - 2.56
-     - 2.37
-     - 3.27
-     - 3.13
+     - 2.87
+     - 2.55
+     - 2.38
+     - 3.25
+     - 3.09
      - schematic cells, extracted core
    * - noise, differential, 1 MHz to 20 GHz, estimate (uVrms)
      - at most 350
-     - 159.2
-     - 142.8
-     - 170.2
-     - 150.2
-     - 181.0
+     - 158.9
+     - 142.4
+     - 171.9
+     - 148.6
+     - 181.1
      - schematic cells, extracted core
    * - stability, peaking (dB)
      - at most 1.0
@@ -445,9 +529,9 @@ the following table.
      - at most 1
      - 0.0015
      - 0.0014
-     - 0.0018
      - 0.0017
-     - 0.0023
+     - 0.0017
+     - 0.0022
      - schematic cells, extracted core
    * - noise_rppd, lone rppd against 4kT/R
      - 0.95 to 1.05
@@ -470,9 +554,9 @@ against 4kT/R in the same run, before the noise figure is trusted.
 .. figure:: figures/track_response.png
 
    Response from the 50 ohm source to the held nodes with the switch held on
-   (track bench, clean-clone sign-off run of commit e8c91ec, lane cells
-   around the extracted buffer core). The -3 dB bandwidth is 2.37 GHz at
-   slow_hot, 2.89 GHz at tt and 3.27 GHz at fast_cold.
+   (track bench, clean-clone sign-off run of commit 70cdc8f, lane cells
+   around the extracted buffer core). The -3 dB bandwidth is 2.38 GHz at
+   slow_hot, 2.87 GHz at tt and 3.25 GHz at fast_cold.
 
 4.3 Start-up and device ratings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -495,43 +579,43 @@ in the following table, each the larger of the two ramp orders.
      - Source
    * - startup, later rail at 90% to follower bias within 1% (us)
      - at most 2.0
-     - 0.790
-     - 1.084
-     - 0.974
-     - 0.624
-     - 0.611
+     - 0.952
+     - 1.346
+     - 1.138
+     - 0.763
+     - 0.761
      - schematic cells, extracted core
    * - startup_release, start-up branch at the end (% of core current)
      - at most 1
-     - 8.0e-6
-     - 1.1e-5
-     - 7.7e-6
-     - 7.5e-6
-     - 5.3e-6
+     - 1.9e-9
+     - 1.7e-9
+     - 4.4e-8
+     - 2.9e-10
+     - 3.0e-8
      - schematic cells, extracted core
-   * - startup_current, follower bias after start-up (mA)
+   * - startup_current, follower current after start-up, Rc at the corner (mA)
      - 2.0 to 5.0
-     - 3.48
-     - 2.67
-     - 3.63
-     - 3.47
-     - 4.88
+     - 3.15
+     - 2.22
+     - 3.39
+     - 3.28
+     - 4.86
      - schematic cells, extracted core
    * - lv_voltage_startup, any lv device in the lane, power-up (V)
      - at most 1.65
      - 1.200
      - 1.169
      - 1.140
-     - 1.260
+     - 1.261
      - 1.260
      - schematic cells, extracted core
    * - vce, largest npn13G2 collector-emitter voltage (V)
      - at most 1.5
-     - 1.298
-     - 1.274
-     - 1.142
-     - 1.426
-     - 1.274
+     - 1.283
+     - 1.261
+     - 1.106
+     - 1.417
+     - 1.252
      - schematic cells, extracted core
    * - lv_voltage, any sampler lv device, mission mode (V)
      - at most 1.65
@@ -543,7 +627,12 @@ in the following table, each the larger of the two ramp orders.
      - schematic cells, extracted core
 
 Rows startup, startup_release and startup_current give the same figure in
-both ramp orders at every corner. Row lv_voltage_startup differs only at
+both ramp orders at every corner. Row startup_current reads the follower
+current through bench copies of Rc held at Rc's own terminal voltages, so it
+follows Rc at the corner, where the run of commit e8c91ec divided the drop by
+a fixed 40 ohm and read 4.88 mA at fast_hot for a current of 5.23 mA
+(``doc/notes/startup-current-fast-hot.md``). The smaller vbn mirror of the
+headroom change brings it to 4.86 mA there. Row lv_voltage_startup differs only at
 slow_cold (1.169 V with VCCA first, 1.146 V with VDD first). The lv device
 voltage is the largest of gate to source, gate to drain and drain to source.
 The two exceptions at the gate to bulk are given in section 6.
@@ -571,23 +660,23 @@ given in the following table.
      - Source
    * - offset_trimmed, at 27 C and nominal supplies (mV)
      - at most 1.0
-     - 0.0310 to 0.4758
-     - 0.0040 to 0.5641
-     - 0.0040 to 0.5641
-     - 0.0482 to 0.7197
-     - 0.0482 to 0.7197
+     - 0.0166 to 0.2792
+     - 0.0208 to 0.3422
+     - 0.0208 to 0.3422
+     - 0.0078 to 0.3579
+     - 0.0078 to 0.3579
      - schematic cells, extracted core
    * - offset_corner, same code at the corner (mV)
      - at most 2.5
-     - 0.0310 to 0.4758
-     - 0.0110 to 0.4304
-     - 0.0293 to 0.8082
-     - 0.1155 to 1.0197
-     - 0.0096 to 0.7570
+     - 0.0166 to 0.2792
+     - 0.0361 to 0.3214
+     - 0.0337 to 0.3960
+     - 0.1063 to 0.4562
+     - 0.0755 to 0.5624
      - schematic cells, extracted core
    * - offset_pretrim_sigma, before trim, reported (mV)
      - none
-     - 2.37
+     - 2.29
      -
      -
      -
@@ -603,15 +692,15 @@ given in the following table.
      - schematic cells, extracted core
    * - trim_step, code 31 less code 32 (mV)
      - 0.2 to 0.4
-     - 0.2702 to 0.3563
-     - 0.2049 to 0.4057, missed in 1
-     - 0.4955 to 0.5736, missed in 10
-     - 0.1954 to 0.2698, missed in 1
-     - 0.3426 to 0.3959
+     - 0.3340 to 0.4055, missed in 1
+     - 0.3176 to 0.5089, missed in 4
+     - 0.5258 to 0.6044, missed in 10
+     - 0.2494 to 0.3090
+     - 0.3833 to 0.4437, missed in 4
      - schematic cells, extracted core
    * - dac_settling, held offset 2 ns against 30 ns after a bit toggle (mV)
      - at most 0.075
-     - 0.0734
+     - 0.0715
      -
      -
      -
@@ -620,18 +709,52 @@ given in the following table.
 
 The search runs at 27 C, so slow_cold and slow_hot share one search (ss), and
 fast_cold and fast_hot another (ff), which gives them the same offset_trimmed.
-The worst trimmed sample is sample 6 of the ff search, whose held offset at
-code 32 before trim is 5.65 mV, the largest of the ten. The trim transient is
+The worst trimmed sample is sample 8 of the ff search (0.358 mV), and the
+pass codes of every sample lie between 18 and 43. The trim transient is
 noiseless, so the decision noise of the comparator and the held nodes is not
-part of these figures. The model carries that term (section 7). The trim step
-follows the corner, from 0.195 mV at fast_cold to 0.574 mV at slow_hot, so 12
-of the 50 samples miss row trim_step
-(``doc/notes/trim-step-over-corners.md``).
+part of these figures. The model carries that term (section 7).
+
+The trim step is 2 Iu (VT/I + re/N). It follows temperature on purpose, to
+track the VBE mismatch that it cancels, and the trim is made at 27 C, so row
+offset_corner covers its drift. The following table gives the step and the
+span of the 63 steps at each corner. The span is 63 times the mean step of
+the 10 samples, a product of the bench's figures and not a separate
+measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, least to greatest (mV)
+     - Span, 63 mean steps (mV)
+   * - tt
+     - 0.334 to 0.406
+     - 22.5
+   * - slow_cold
+     - 0.318 to 0.509
+     - 24.9
+   * - slow_hot
+     - 0.526 to 0.604
+     - 34.9
+   * - fast_cold
+     - 0.249 to 0.309
+     - 16.9
+   * - fast_hot
+     - 0.383 to 0.444
+     - 25.2
+
+The step spreads by 2.4 from fast_cold to slow_hot, against the 2.0 that the
+window of row trim_step allows, so 19 of the 50 samples miss that row. With
+M1 saturated the follower current is about 10% lower than before (3.15
+against 3.48 mA at tt), which made the step larger at every corner (0.334 to
+0.406 mV at tt, against 0.270 to 0.356 mV in the run of commit e8c91ec)
+(design review R17,
+``doc/notes/trim-step-over-corners.md``).
 
 .. figure:: figures/trim_offsets.png
 
    Held offset after trim of the 10 samples at each corner (trim bench,
-   clean-clone sign-off run of commit e8c91ec, lane cells around the
+   clean-clone sign-off run of commit 70cdc8f, lane cells around the
    extracted buffer core), at 27 C with nominal supplies (row
    offset_trimmed, limit 1.0 mV) and with the same code at the corner (row
    offset_corner, limit 2.5 mV).
@@ -657,7 +780,7 @@ figures are given in the following table.
      - Source
    * - comp_offset, sigma over 10 samples (mV)
      - at most 1.4
-     - 1.66, missed
+     - 1.70, missed
      -
      -
      -
@@ -666,29 +789,29 @@ figures are given in the following table.
    * - comp_decision, 0.15 mV at 0.50 and 0.60 V common mode (ns)
      - at most 0.7
      -
-     - 0.452 to 0.643 in 8 samples (ss, 27 C, 1.2 V), no figure for
-       samples 2 and 10, missed
+     - 0.452 to 0.679
      -
      -
      -
      - schematic
    * - comp_kick, part of the kick that does not reverse (mV)
      - at most 0.1
-     - 0.00006 to 0.0207
+     - 0.00005 to 0.02116
      -
      -
      -
      -
      - schematic
 
-The comparator offsets of the 10 samples at tt range from -1.75 to +2.71 mV
+The comparator offsets of the 10 samples at tt range from -1.72 to +2.70 mV
 with the swap straight. Row comp_decision runs with the slow_cold process and
-passives at 27 C and 1.2 V, where the held common mode is lowest. Eight
-samples decide in 0.452 to 0.643 ns. The operating point of sample 2 fails
-with "timestep too small" at the sampler's bootstrapped gate, and one of the
-four runs of sample 10 has an operating point of NaN, whose other runs printed
-0.812 ns, so signoff takes no figure from either and records the row as an
-error.
+passives at 27 C and 1.2 V, where the held common mode is lowest, and every
+sample decides in 0.452 to 0.679 ns. In the run of commit e8c91ec sample 2
+had no operating point and one run of sample 10 an operating point of NaN.
+The bias cell's new devices redrew the samples, and every new draw has an
+operating point, but the cause of those failures was not found. Signoff notes
+that one operating point of this bench converged only through ngspice's
+transient fallback.
 
 The preamplifier's input-referred noise is about 236 uVrms at tt from .noise
 of the comparator cell (schematic, not a sign-off row), with about 45 uVrms
@@ -715,7 +838,7 @@ The mission-mode power of the lane bench is given in the following table.
      - Source
    * - power, VCCA and VDD, clock running, full-scale input (mW)
      - at most 18
-     - 14.09
+     - 13.51
      -
      -
      -
@@ -832,7 +955,7 @@ noise (150 uVrms), the offset sigmas and the residual terms that no block run
 gives are carried from the budget, and ``cislane/model.py`` lists them.
 
 The parameters fitted at tt are given in the following table (model bench in
-the clean-clone sign-off run of commit e8c91ec).
+the clean-clone sign-off run of commit 70cdc8f).
 
 .. list-table::
    :header-rows: 1
@@ -842,25 +965,25 @@ the clean-clone sign-off run of commit e8c91ec).
      - Value
      - Block deck
    * - Follower bias, IS, re
-     - 3.456 mA, 6.22e-17 A, 3.08 ohm
+     - 3.180 mA, 6.24e-17 A, 3.13 ohm
      - model_track
    * - Residual capacitance at the follower output at 961 MHz
-     - 96.6 fF
+     - 31.1 fF
      - model_track
    * - Ron at 0.57 V and its slope
      - 35.2 ohm, 11.0 ohm/V
      - model_track
    * - Held-node capacitance
-     - 486 fF
+     - 487 fF
      - model_track
    * - Bandwidth
-     - 2.90 GHz
+     - 2.87 GHz
      - model_track
    * - Pedestal, sampling instant after the track phase falls
-     - -48.5 mV, 78 ps
+     - -48.6 mV, 78 ps
      - model_hold
    * - Trim step (code 31 against 32)
-     - 0.369 mV
+     - 0.394 mV
      - model_track
    * - Held-node noise (.noise estimate)
      - 159 uVrms
@@ -880,7 +1003,7 @@ OpenROAD flow of ihp-sg13g2 at 500 MHz with the slow and fast Liberty corners
 and a 5% derate, and reads the routed result at each corner on its own.
 
 The rows of the model and the logic in the clean-clone sign-off run of commit
-e8c91ec are given in the following table.
+70cdc8f are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -894,17 +1017,17 @@ e8c91ec are given in the following table.
    * - model_sfdr, SFDR at 960.9375 MHz, stretch (dBc)
      - reported
      - tt
-     - 68.2
+     - 67.8
      - model
    * - model_error_db, model_sfdr against sfdr_typical (dB)
      - at most 3.0
      - tt
-     - 1.7 (68.2 against 66.6 dBc)
+     - 2.7 (67.8 against 65.0 dBc)
      - model, schematic cells and extracted core
    * - interleave_spur, four-lane offset spur after trim, stretch (dBFS)
      - at most -60
      - tt
-     - -69.5 (one seeded set of four lanes)
+     - -69.7 (one seeded set of four lanes)
      - model
    * - logic_bench, failures of the self-checking testbench
      - 0
@@ -927,8 +1050,12 @@ e8c91ec are given in the following table.
      - +0.034, setup at the slow corner
      - flow
 
-The model meets the goal at 960.9375 MHz, but ``make records`` (commit
-310aa1c) shows that it misses the lane by 9 dB at 492 MHz (77.8 against
+The model meets the goal at 960.9375 MHz, 2.7 dB from the lane where the
+design before the headroom change was 1.7 dB from it, and it does not model
+the trim DAC's current on the output node, which sets the follower's HD3
+with the replica joined (``doc/notes/follower-second-term.md``).
+``make records`` (commit 310aa1c, the design before the headroom change, not
+rerun) shows that it misses the lane by 9 dB at 492 MHz (77.8 against
 68.7 dBc), because the lane's HD3 in track is nearly flat from 0.5 to 1 GHz
 while the model's replica term falls with frequency. At 960.9375 MHz the
 model's track HD3 is about 5 dB stronger than the replica bench measures, so
@@ -963,17 +1090,20 @@ The buffer core cislane_buffer is drawn by ``layout/pcells.py`` (the kit's
 KLayout PCells of the MOS devices, rppd resistors and cap_cmim units) and
 ``layout/cislane_buffer.tcl`` (Magic, which places the kit's npn13G2 cells and
 draws the wires), run by ``make layout``. The two sides are mirror images. Q1
-of both sides is one row of 20 units in ABBA order with a dummy at each end.
+of both sides is one row of 20 units in ABBA order with a dummy at each end,
+and Q2 one row of 16 units in ABBA order with a dummy at each end.
 Cs (four units a side) and Cr (eight units a side) form one common-centroid
 array of 100 fF units inside a ring of 26 dummies, and the wires from Cr to
 the Q2 emitters and from Cs to the hold nodes are mirrored between the sides.
-M1 units of the two sides alternate in three rows, and the M3 pair sits side
-by side in the middle column of each row. Every lane bench simulates the
-extracted core with its capacitances, with the parallel fingers of each MOS
-merged into one device.
+The M1 and M3 units fill four mirrored sink rows of nine, so that M1p and M1n,
+and M3p and M3n, share their centroids. ``tests/test_layout_centroid.py``
+reads the drawn GDS, tells the sides apart by the drawn nets and puts the
+centroids of both sides of Q1, Q2, M1, M3, Cr and Cs 0.000 um apart. Every
+lane bench simulates the extracted core with its capacitances, with the
+parallel fingers of each MOS merged into one device.
 
 The checks of ``signoff/cislane_buffer.toml`` in the clean-clone sign-off run
-of commit e8c91ec are given in the following table.
+of commit 70cdc8f are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -984,26 +1114,27 @@ of commit e8c91ec are given in the following table.
      - No violation. Density rules are not run on this cell, and antenna
        rules are not run
    * - LVS (kit deck)
-     - 120 devices and 12 ports match
+     - 130 devices and 12 ports match
    * - Extraction
-     - 906 fF of wiring capacitance, no resistance (capacitance only)
+     - 988 fF of wiring capacitance (69 fF on outp, 244 fF on emitp), no
+       resistance (capacitance only)
    * - Area
-     - 29686 um2
+     - 34010 um2
    * - Row buffer_sfdr
-     - 64.07 to 75.36 dBc at the five corners (section 4.1)
+     - 61.71 to 74.67 dBc at the five corners (section 4.1)
    * - Planted layout fault
      - A replica unit wired to the other side, caught by LVS
 
 .. figure:: figures/buffer_layout.png
 
    cislane_buffer as drawn. The capacitor array is at the top, the Q1 row and
-   the Q2 row below it, and the sink rows at the bottom.
+   the Q2 row below it, and the four sink rows at the bottom.
 
 9 Open items
 ------------
 
 The items of ``signoff/pending`` are given in the following table, with their
-figures from the clean-clone sign-off run of commit e8c91ec unless another
+figures from the clean-clone sign-off run of commit 70cdc8f unless another
 run is named.
 
 .. list-table::
@@ -1014,26 +1145,19 @@ run is named.
      - Figure
      - Limit or missing part
    * - trim_step
-     - 0.195 to 0.574 mV, 12 of 50 samples outside (all ten at slow_hot,
-       one at slow_cold, one at fast_cold). Without mismatch the step spreads
-       by 2.37 from fast_cold to slow_hot, because VT, the follower sinks
-       below saturation, the hold gain and the npn13G2's emitter resistance
-       all move it the same way
+     - 0.249 to 0.604 mV, 19 of 50 samples outside (all ten at slow_hot,
+       four at slow_cold, four at fast_hot, one at tt). The step is PTAT by
+       design and spreads by 2.4 from fast_cold to slow_hot, against the 2.0
+       of the window, and offset_corner covers its drift (section 4.4)
      - 0.2 to 0.4 mV at every corner
    * - comp_offset
-     - 1.66 mV sigma at tt over 10 samples. The 10 um2 pair with the kit's
+     - 1.70 mV sigma at tt over 10 samples. The 10 um2 pair with the kit's
        L draw, the rppd load draw and the latch together exceed the budget
      - at most 1.4 mV
-   * - comp_decision
-     - 0.45 to 0.64 ns in 8 samples at ss, 27 C, 1.2 V. Sample 2 has no
-       operating point, and one run of sample 10 (whose others printed
-       0.81 ns) has an operating point of NaN
-     - at most 0.7 ns in every sample
    * - replica_hd3 (stretch)
-     - -20.0 dB at tt (-71.0 dBc joined, -91.1 dBc open). The replica
-       cancels the collector current swing but the follower's HD3 is worse
-       joined, likely through the emitter resistance of Q2, which no run has
-       confirmed
+     - -17.2 dB at tt (-69.1 dBc joined, -86.3 dBc open). The joined HD3 is
+       set by the trim DAC's current on the output node, and three designs
+       are recorded (``doc/notes/replica-attempts.md``)
      - at least 10 dB, gates nothing
    * - crossed_lane_operating_point
      - No operating point of the lane bench at ss, bcs, -20 C, VDD 1.14 V,
@@ -1057,7 +1181,7 @@ run is named.
        (``doc/notes/comparator-tail-driver.md``)
      - a driven tail switch gate
    * - cpu_budget
-     - The whole .ci/run took 67 minutes on 8 cores, 64 of them for
-       signoff/cislane.toml, with 485 CPU minutes of bench time, 392 of them
+     - The whole .ci/run took 70 minutes on 8 cores, 67 of them for
+       signoff/cislane.toml, with 506 CPU minutes of bench time, 404 of them
        in the 50 trim samples
      - 60 minutes, with an aim of 30

@@ -302,10 +302,10 @@ following table.
 2 Status
 --------
 
-The clean-clone sign-off run of commit e8c91ec (buffer core extracted, other
+The clean-clone sign-off run of commit 70cdc8f (buffer core extracted, other
 cells from their schematics), whose figures equal those of the run of commit
-349da60 except for two trim searches within the same ranges, and the runs named
-in the rows gave the following status for the tests of each finding.
+2b88519, and the runs named in the rows gave the following status for the
+tests of each finding.
 
 .. list-table::
    :header-rows: 1
@@ -313,30 +313,28 @@ in the rows gave the following status for the tests of each finding.
    * - Case
      - Status
    * - D1
-     - Open. The rebuilt comparator's offset sigma is 1.66 mV against 1.4 mV,
+     - Open. The rebuilt comparator's offset sigma is 1.70 mV against 1.4 mV,
        but no pass clamps in any sample at any corner. The logic bench's
        stuck cases assert clamp (row logic_bench).
    * - D2
-     - Reported: pre-trim sigma 2.37 mV at tt over 10 seeds.
+     - Reported: pre-trim sigma 2.29 mV at tt over 10 seeds.
    * - D3
-     - Partly met. The settling at the controller's waits is 0.073 mV at tt,
+     - Partly met. The settling at the controller's waits is 0.0715 mV at tt,
        and the logic bench checks the rounded mean for every parity of the
        two pass codes, although the rounding bounds the quantization at a
-       whole step, not half (M1). The step across the major carry
-       spreads from 0.195 to 0.574 mV over the corners, all slow_hot samples
-       over 0.4 mV, because VT, the follower sinks below saturation, the hold
-       gain and the npn13G2's emitter resistance all move it the same way
-       (``doc/notes/trim-step-over-corners.md``).
+       whole step, not half (M1). The step across the major carry spreads
+       from 0.249 to 0.604 mV over the corners, 19 of 50 samples outside
+       (R17).
    * - D4
-     - Open. Eight samples of the rebuilt comparator decide in 0.45 to
-       0.64 ns at ss, 27 C, 1.2 V. Sample 2 has no operating point in that
-       bench, and one run of sample 10 (whose others printed 0.81 ns) has an
-       operating point of NaN.
+     - Met: every sample of the rebuilt comparator decides in 0.452 to
+       0.679 ns at ss, 27 C, 1.2 V. The samples without an operating point in
+       the run of e8c91ec were redrawn by the bias cell's new devices, and
+       the cause of those failures was not found.
    * - D5
      - Met: 1.61 V in the lane (fast_cold), 1.26 V at power-up.
    * - D6
-     - Met: start-up branch at 1.1e-5 % of the core current, and the planted
-       fault fails row startup.
+     - Met: start-up branch at 4.4e-8 % of the core current at most, and the
+       planted fault fails row startup.
    * - D7
      - Met in the model: over 10 000 draws with decision noise the trimmed
        offset has a sigma of 0.235 mV and none exceeds 1.0 mV (``make
@@ -347,16 +345,16 @@ in the rows gave the following status for the tests of each finding.
      - Replaced by R10. The replica bench resolves the figure, and with the
        replica sized for the whole output node it reads -20.0 dB.
    * - S1
-     - Met: 0.61 to 1.08 us over both orders and the fast ramp at every
+     - Met: 0.76 to 1.35 us over both orders and the fast ramp at every
        corner.
    * - R1
      - Met. The first comparator's error is recorded decision by decision.
        In the rebuilt comparator a first decision taken while the
        preamplifier's bias still settled was found the same way and fixed
        (``doc/notes/trim-ff-sample-6.md``). Every one of the 50 samples trims
-       to 0.72 mV or less and leaves at most 1.02 mV at its corner, and
-       comp_kick is met (at most 0.021 mV), while comp_offset and
-       comp_decision stay open (D1, D4).
+       to 0.36 mV or less and leaves at most 0.56 mV at its corner, and
+       comp_kick is met (at most 0.021 mV), while comp_offset stays open
+       (D1).
    * - R2
      - Met: the comparator bench holds its inputs with the lane's sampler and
        clock generator on floating held nodes.
@@ -374,7 +372,7 @@ in the rows gave the following status for the tests of each finding.
    * - R7
      - Partly met. The step is read from each code's operating point, the
        search starts from blank fuses and row dac_settling is met. Row
-       trim_step is open over the corners (D3).
+       trim_step is open over the corners (D3, R17).
    * - R8
      - Met: amplitude_peak_mv, a known-answer test against the RMS value, and
        each cell described as built.
@@ -382,10 +380,9 @@ in the rows gave the following status for the tests of each finding.
      - Met: ``make test`` installs ``requirements.txt``.
    * - R10
      - Met as asked, with a finding against its premise. Cr is eight 100 fF
-       units and cancels the swing (0.10 mA joined against 0.92 mA open at
-       tt), but the follower's HD3 is worse joined than open. The likely cause,
-       not yet confirmed by a run, is the doubled replica current modulating
-       the emitter resistance of Q2 (``doc/notes/replica-sizing.md``).
+       units and cancels the swing (0.015 mA joined against 0.93 mA open at
+       tt), but the follower's HD3 is worse joined than open, because the
+       trim DAC's current on the output node sets it (R11).
    * - M1
      - Recorded. The model's trim search carries the whole-step quantization
        (+0.092 mV mean, 0.368 mV largest at tt without other terms), and the
@@ -396,3 +393,36 @@ in the rows gave the following status for the tests of each finding.
        cycle, so every trial has at least 2 ns after trim arrives.
    * - C1
      - Open (row comp_tail_driver in ``signoff/pending``).
+   * - R11
+     - Met for M1 and found for HD3. M1 is saturated over the whole cycle at
+       every corner (row m1_saturation, +0.013 V at slow_hot to +0.046 V) and
+       Q2 keeps 0.140 to 0.210 V at the trough (q2_headroom). The second term
+       is the trim DAC's nonlinear current on the output node (the joined HD3
+       moves from -71.0 to -78.5 dBc at tt with the DAC held off the
+       outputs) and then Q2's VBE against the replica current
+       (``doc/notes/follower-second-term.md``). Saturating M1 cost the lane
+       up to 2.7 dB of SFDR at tt and the slow corners
+       (``doc/notes/follower-headroom.md``), and replica_hd3 stays open at
+       -17.2 dB.
+   * - R12
+     - Met: Q1, Q2, M1, M3, Cr and Cs of the two sides share their centroids
+       to 0.000 um, and LVS matches 130 devices.
+   * - R16
+     - Met: startup_current reads 2.22 to 4.86 mA at the corners' Rc.
+   * - R17
+     - Measured again with M1 saturated: 0.249 to 0.604 mV, 19 of 50 samples
+       outside, because the lower follower current made the step larger.
+       Row trim_step stays in ``signoff/pending`` with its three recorded
+       designs, and offset_corner (at most 0.56 mV) covers the drift.
+   * - R18
+     - Met in the design: Ve2 follows M1's VDSsat from 0.17 V at slow_cold to
+       0.26 V at fast_hot, M1 keeps at least 0.013 V over the cycle and Q2's
+       VCE is 0.11 to 0.17 V inside the device by estimate.
+   * - R19
+     - Met for M1's width (600 um a side, unchanged). The Q2 emitter node
+       carries an estimated 0.52 pF with eight Q2 units, and 96% of the
+       replica current reaches the output, 4.0 degrees late (q2_share,
+       q2_phase_deg of the replica bench).
+   * - R22
+     - Met: the vbn mirror is 16 units, M1 carries 2.09 mA at tt, power is
+       13.5 mW and startup_current is 4.86 mA at fast_hot.

@@ -13,7 +13,7 @@ The changes are given in the following table.
 | vb2 (cislane_bias) | Qvb2 diode under Rvb2 (3.4 kohm rppd), 60 uA | VGS difference of two M1-sized devices under Qvb2, 100 uA | Ve2 follows M1's VDSsat over process and temperature |
 | vbn mirror MPvbn (cislane_bias) | 20 units | 16 units | A saturated M1 carries its whole 30:1 ratio (design review R22) |
 | Rc (cislane_buffer) | rppd 10u/1.3u, 41 ohm | rppd 10u/1.6u, 49 ohm | Less VCE on Q1, so less self-heating tail after a trim step (section 4) |
-| M1, M3, Cr, Cs | unchanged | unchanged | M1 stays at 600 um a side, below 0.5 pF on the Q2 emitter (R19) |
+| M1, M3, Cr, Cs | unchanged | unchanged | M1 stays at 600 um a side (R19), and Cr still nulls the output node: the replica bench gives a collector swing of 0.015 mA joined against 0.93 mA open |
 
 The vb2 generator works as a wide-swing cascode bias does.
 Mw, one 4 um finger of M1's size, runs as a diode at ten times M1's current density (140 uA).
@@ -44,25 +44,25 @@ The trough cannot give both more, as design review R18 found: it is 0.32 to 0.42
 
 ## 3 Rows after the change
 
-The lane, startup, track and buffer benches were run once at the corners named (`build/signoff/new.BENCH_CORNER`, extracted core, other cells from their schematics).
-Before is the clean-clone sign-off run of e8c91ec.
+The following table compares the clean-clone sign-off runs of commit e8c91ec (before) and commit 2b88519 (after), both on the extracted core with the other cells from their schematics.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
-| SFDR, lane | tt | 66.56 dBc | 65.00 dBc |
-| SFDR, lane | slow_cold | 61.55 dBc | 58.87 dBc |
-| SFDR, lane | slow_hot | 61.16 dBc | 60.43 dBc |
-| SFDR, lane | fast_cold | 67.20 dBc | 67.96 dBc |
-| SFDR, lane | fast_hot | 61.85 dBc | 62.38 dBc |
+| SFDR, lane | tt | 66.56 dBc | 65.03 dBc |
+| SFDR, lane | slow_cold | 61.55 dBc | 58.94 dBc |
+| SFDR, lane | slow_hot | 61.16 dBc | 60.47 dBc |
+| SFDR, lane | fast_cold | 67.20 dBc | 68.07 dBc |
+| SFDR, lane | fast_hot | 61.85 dBc | 62.40 dBc |
 | Power | tt | 14.09 mW | 13.51 mW |
-| Largest VCE | fast_cold | 1.43 V | 1.44 V |
-| startup_current, at the corner's Rc | slow_cold, fast_hot | 2.42, 5.23 mA | 2.22, 4.86 mA |
-| buffer_sfdr (core alone) | slow_cold, slow_hot | 64.23, 64.07 dBc | 61.69, 63.29 dBc |
+| Largest VCE | fast_cold | 1.43 V | 1.42 V |
+| startup_current | slow_cold, fast_hot | 2.67, 4.88 mA (Rc taken as 40 ohm) | 2.22, 4.86 mA (Rc at the corner) |
+| buffer_sfdr (core alone) | slow_cold, slow_hot | 64.23, 64.07 dBc | 61.71, 63.27 dBc |
 | Bandwidth | slow_hot | 2.37 GHz | 2.38 GHz |
+| replica_hd3, joined and open | tt | -71.0, -91.1 dBc | -69.1, -86.3 dBc |
 
-The follower current before the change exceeded row startup_current at fast_hot once it was read at the corner's Rc (`startup-current-fast-hot.md`), and the smaller vbn mirror brings it back inside.
+The follower current before the change exceeded row startup_current at fast_hot once it was read at the corner's Rc (5.23 mA, `startup-current-fast-hot.md`), and the smaller vbn mirror brings it back inside.
 Saturating M1 did not make the follower more linear.
-At tt and the slow corners the lane lost 0.7 to 2.7 dB of SFDR, and it gained 0.5 to 0.8 dB at the fast corners.
+At tt and the slow corners the lane lost 0.7 to 2.6 dB of SFDR, and it gained 0.6 to 0.9 dB at the fast corners.
 The follower's third harmonic is set by the trim DAC's current on the output node and by Q2's VBE against the replica current (`follower-second-term.md`), and neither is a headroom term.
 Runs of the replica bench's joined case with the DAC's units replaced by ideal sinks (deck outside the project, schematic buffer with 60 fF of wiring on each output) put the follower with the new bias about 3.5 dB behind the old one at tt and slow_cold, and moving Ve2 down by 25 to 55 mV did not recover it, so the loss does not come from Q2's smaller VCE.
 It was not traced further.

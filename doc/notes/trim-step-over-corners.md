@@ -155,3 +155,21 @@ The trim bench was not run at the other corners, and no corner was run with 10 s
 The lane's operating point converges at every corner with Rref at 0.5u/70u, but not for every nearby value (doc/notes/dac-reference-operating-point.md), so a mismatch sample can still end without one.
 
 The reference is not in the design for these reasons, and the 10-sample runs it needs at slow_cold and slow_hot were not made.
+
+## 10. Step with M1 saturated
+
+Design review R17 asked for the step again once the follower's sinks M1 were saturated (`follower-headroom.md`).
+The trim bench of the clean-clone sign-off run of commit 2b88519 gave the steps in the following table, 10 samples at each corner.
+
+| Corner    | Step, least to greatest | Outside 0.2 to 0.4 mV | Run of e8c91ec |
+|-----------|-------------------------|-----------------------|----------------|
+| tt        | 0.334 to 0.406 mV       | 1                     | 0.270 to 0.356 mV |
+| slow_cold | 0.318 to 0.509 mV       | 4                     | 0.205 to 0.406 mV |
+| slow_hot  | 0.526 to 0.604 mV       | 10                    | 0.496 to 0.574 mV |
+| fast_cold | 0.249 to 0.309 mV       | 0                     | 0.195 to 0.270 mV |
+| fast_hot  | 0.383 to 0.444 mV       | 4                     | 0.343 to 0.396 mV |
+
+Saturating M1 removed the sinks' part of the spread, but the saturated sinks carry their ratio, which the smaller vbn mirror sets about 10% below the old follower current at tt (3.15 against 3.48 mA in row startup_current), so VT/I and with it the step grew at every corner.
+The spread from fast_cold to slow_hot is still 2.4 against the window's 2.0, so no unit current fits the window at all five corners.
+A unit current about 10% lower would put tt and fast_hot back inside and leave slow_cold and every slow_hot sample outside, and it was not made, because it also narrows the trim range at the ff search.
+The step is PTAT by design, the trim is made at 27 C and offset_corner (at most 0.56 mV in the same run) covers the drift, so the row stays open with the three designs recorded above.
