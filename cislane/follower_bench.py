@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cislane import post_replica
+from cislane import netlist, post_replica
 from cislane.spectrum import MeasurementError
 from cislane.trim_bench import SPICEINIT, run_deck
 
@@ -30,14 +30,7 @@ SIDES = ("p", "n")
 def buffer_cards(text):
     """The cislane_buffer subcircuit as cards, continuation lines joined, case kept."""
     cards, inside, header = [], False, None
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside:
-                cards[-1] += " " + line[1:].strip()
-            continue
+    for line in netlist.logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "cislane_buffer":
             inside, header = True, words
@@ -45,14 +38,8 @@ def buffer_cards(text):
         if inside and words[0].lower() == ".ends":
             return header, cards
         if inside:
-            cards.append(line.strip())
+            cards.append(line)
     raise MeasurementError("cislane_buffer is missing from the netlist or has no .ends")
-
-
-def roles(card):
-    """Name, nodes and model of an X card in lower case, parameters dropped."""
-    words = [word.lower() for word in card.split() if "=" not in word]
-    return words[0], words[1:-1], words[-1]
 
 
 def follower_core(text):
@@ -71,7 +58,7 @@ def follower_core(text):
         if card[0] not in "xX":
             kept.append(card)
             continue
-        name, nodes, model = roles(card)
+        name, nodes, model = post_replica.instance(card.lower())
         words = card.split()
         if model == "npn13g2" and len(nodes) >= 3:
             collector, base, emitter = nodes[:3]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cislane import spectrum, waveform
+from cislane import netlist, spectrum, waveform
 
 FREQUENCY = 960.9375e6
 CYCLES = 32
@@ -46,14 +46,7 @@ def subckt_cards(text, name):
     """Element cards of one subcircuit, continuation lines joined, lower case."""
     cards = []
     inside = False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside and cards:
-                cards[-1] += " " + line[1:].strip()
-            continue
+    for line in netlist.logical_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
             inside = len(words) > 1 and words[1] == name

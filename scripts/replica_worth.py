@@ -3,26 +3,22 @@
 # replica_worth.py      Lane spectra with the replica plates joined and open
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from cislane.model_bench import read_figures             # noqa: E402
+from cislane.spectrum import MeasurementError            # noqa: E402
 
 FIGURES = ["sfdr_dbc", "sinad_db", "hd3_dbc", "hd3_sampling_dbc"]
 
 
 def figures(post_log):
     """The 'name = number' lines of one run's post script."""
-    if not post_log.is_file():
-        raise SystemExit(f"replica worth: {post_log} is missing")
-    values = {}
-    for line in post_log.read_text().splitlines():
-        match = re.match(r"(\w+) = (\S+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise SystemExit(f"replica worth: {post_log} has no {', '.join(missing)}")
-    return values
+    try:
+        return read_figures(post_log, FIGURES)
+    except MeasurementError as error:
+        raise SystemExit(f"replica worth: {error}")
 
 
 def main(folder, corners):
