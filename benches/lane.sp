@@ -18,6 +18,13 @@
 * where the bias and the followers otherwise end in NaN.
 .option method=gear reltol=1e-4 rshunt=1e12
 
+* Largest transient step, read by the control section from vmax_step. Row
+* sfdr_halved_step reruns the bench with step_divider = 2, and goal
+* lane_step_error_db holds the two SFDR figures within 0.1 dB.
+.param max_step     = 2p
+.param step_divider = 1
+vmax_step step_ref 0 {max_step / step_divider}
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -72,7 +79,10 @@ xm1n_copy m1n_drain m1_gate 0 0 sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng}
 
 .control
 save v(holdp) v(holdn) v(vcca) v(vdd) i(vvcca) i(vvdd) v(xlane.xbuf.colp) v(xlane.xbuf.coln) v(xlane.outp) v(xlane.outn) v(xlane.xbuf.emitp) v(xlane.xbuf.emitn) v(xlane.xsamp.gatep) v(xlane.xsamp.gaten) v(xlane.xsamp.bootp_top) v(xlane.xsamp.bootp_bot) v(xlane.xsamp.bootp_ctl) v(xlane.xsamp.bootp_mid) v(xlane.xsamp.bootn_top) v(xlane.xsamp.bootn_bot) v(xlane.xsamp.bootn_ctl) v(xlane.xsamp.bootn_mid) v(xlane.trk) v(xlane.trkb) v(inp) v(inn) @n.xm1p_copy.nsg13_lv_nmos[vdss] @n.xm1n_copy.nsg13_lv_nmos[vdss] @n.xm1p_copy.nsg13_lv_nmos[ids] @n.xm1n_copy.nsg13_lv_nmos[ids]
-tran 20p 148n
+let max_step = @vmax_step[dc]
+let max_step_ps = 1e12 * max_step
+echo "max_step_ps = $&max_step_ps"
+tran $&max_step 148n
 
 * held record for the post script
 let held = v(holdp) - v(holdn)

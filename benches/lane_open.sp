@@ -71,7 +71,8 @@ cadcn holdn 0 20f
 
 .control
 save v(holdp) v(holdn) v(trk)
-tran 20p 148n
+* the lane bench's largest step
+tran 2p 148n
 let held = v(holdp) - v(holdn)
 let track = v(trk)
 wrdata held.txt held track

@@ -47,7 +47,7 @@ cadcn holdn 0 20f
 
 .control
 save v(holdp) v(holdn) v(xlane.trk) v(xlane.outp) v(xlane.outn)
-tran 5p 58n
+tran 2p 58n
 wrdata model_hold.txt v(holdp) v(holdn) v(xlane.trk) v(xlane.outp) v(xlane.outn)
 .endc
 .end

@@ -46,7 +46,8 @@ cadcn holdn 0 20f
 
 .control
 save v(holdp) v(holdn)
-tran 20p 148n
+* the lane bench's largest step
+tran 2p 148n
 let held = v(holdp) - v(holdn)
 wrdata held.txt held
 .endc
