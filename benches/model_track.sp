@@ -57,10 +57,12 @@ cadcn holdn 0 20f
 * Probes
 * ----------------------------------------------------------------------------
 
-* extra load on the p follower, current into the p replica emitter, and a
+* extra load on the p follower, current into the p replica emitter, a
+* current through the p replica cascode from collector to emitter, and a
 * test current through each switch
 ixp  xlane.outp 0 dc 0
-ixe  0 xlane.xbuf.emitp dc 0 ac 0
+ixe  0 xlane.xbuf.emitp dc 0
+ixq  xlane.outp xlane.xbuf.emitp dc 0 ac 0
 itp  holdp 0 dc 0
 itn  holdn 0 dc 0
 
@@ -182,19 +184,17 @@ noise v(holdp, holdn) vsigp dec 40 1e6 20e9 1
 let noise_uv = 1e6 * onoise_total
 echo "noise_uv = $&noise_uv"
 
-* replica emitter impedance, and its divider through Cr into the input
+* output response to a current inside the replica cascode, the Norton
+* form of its VBE error, through Cr and the input node and through its
+* own collector
 alter vsigp acmag = 0
 alter vsign acmag = 0
-alter ixe acmag = 1
+alter ixq acmag = 1
 ac dec 40 1e7 2e10
-let emitter_node = v(xlane.xbuf.emitp)
-let divider = v(inp) / emitter_node
-let node_re = real(emitter_node)
-let node_im = imag(emitter_node)
-let divider_re = real(divider)
-let divider_im = imag(divider)
-wrdata model_inject.txt node_re node_im divider_re divider_im
-alter ixe acmag = 0
+let cascode_re = real(v(xlane.outp))
+let cascode_im = imag(v(xlane.outp))
+wrdata model_inject.txt cascode_re cascode_im
+alter ixq acmag = 0
 alter vsigp acmag = 0.5
 alter vsign acmag = -0.5
 

@@ -3,13 +3,14 @@
 # ============================================================================
 """Lane model fed by block runs of the same corner.
 
-Simulated at the corner by the model bench (benches/model_track.sp and
-benches/model_hold.sp):
+Simulated at the corner by the model bench (benches/model_track.sp,
+benches/model_hold.sp and benches/model_dac.sp):
     input transfer H_in(f) of the 50-ohm source into the follower base
     VBE(I) of the follower: bias current, IS and re
     residual admittance of the follower output with the replica joined
-    VBE(I) of the replica cascode, its emitter swing and emitter-node
-    impedance, and the divider through Cr into the input node
+    VBE(I) of the replica cascode, its emitter swing, and the output
+    node's response to a current from its collector into its emitter
+    trim DAC output current against the output voltage and its slope
     Ron(v) of the bootstrapped switch and the held-node capacitance
     hold term: pedestal and turn-off instant against the held voltage
     held-node noise, bandwidth and the trim step (code 31 against 32)
@@ -112,8 +113,15 @@ def periodic_derivative(wave, period):
     return np.fft.irfft(2j * np.pi * frequency * np.fft.rfft(wave), n=count)
 
 
+def dac_nonlinear_current(vout, slope, dac):
+    """Trim DAC current beyond its linear admittance, which the residual already holds."""
+    coefficients = np.array(dac["coefficients"], dtype=float)
+    coefficients[[0, 1, 4]] = 0.0
+    return level_slope_value(vout, slope, {"coefficients": coefficients, "centre": dac["centre"]})
+
+
 def follower_output(vin, follower, period):
-    """Vout = Vin - VBE(I), I = Ibias + G (Vout - Vout0) + Cres dVout/dt, solved on one period."""
+    """Vout = Vin - VBE(I), I = Ibias + G (Vout - Vout0) + Cres dVout/dt + Idac(Vout), solved on one period."""
     bias = follower["bias_a"]
     args = (follower["saturation_a"], follower["emitter_ohm"], follower["vt"])
     small_signal = follower["vt"] / bias + follower["emitter_ohm"]
@@ -125,9 +133,13 @@ def follower_output(vin, follower, period):
     linear[0] = 1.0
     vout = vin - vbe(bias, *args)
     for _ in range(100):
-        current = (follower["residual_g"] * (vout - vout.mean())
-                   + follower["residual_c"] * periodic_derivative(vout, period))
-        excess = vbe(bias + current, *args) - vbe(bias, *args) - small_signal * current
+        slope = periodic_derivative(vout, period)
+        current = follower["residual_g"] * (vout - vout.mean()) + follower["residual_c"] * slope
+        if "dac" in follower:
+            dac = dac_nonlinear_current(vout, slope, follower["dac"])
+        else:
+            dac = 0.0
+        excess = vbe(bias + current + dac, *args) - vbe(bias, *args) - small_signal * current
         target = np.fft.rfft(vin - vbe(bias, *args) - excess)
         updated = np.fft.irfft(target / linear, n=count)
         if np.max(np.abs(updated - vout)) < 1e-12:
@@ -137,12 +149,14 @@ def follower_output(vin, follower, period):
 
 
 def replica_distortion(parameters, tone_hz, sign, phase):
-    """Input-node error from the replica cascode's own VBE(I).
+    """Output-node error from the replica cascode's own VBE(I).
 
     The replica current swings the cascode's emitter current, so its emitter
-    is no virtual ground. The nonlinear part of its VBE, as a Norton current
-    into the emitter node, moves that node by the node's impedance, and Cr
-    divides the move into the 50-ohm input node, which the follower copies.
+    is no virtual ground. The nonlinear part of its VBE is a Norton current
+    inside the cascode, from its collector (the output node) into its
+    emitter, and the lane's response to such a current gives the output
+    error through both of its paths: Cr into the 50-ohm input node, which
+    the follower copies, and the collector itself.
     """
     cascode = parameters["replica"]
     args = (cascode["saturation_a"], cascode["emitter_ohm"], cascode["vt"])
@@ -158,7 +172,7 @@ def replica_distortion(parameters, tone_hz, sign, phase):
         if frequency > parameters["inject_top_hz"]:
             harmonics[order] = 0.0
             continue
-        harmonics[order] *= parameters["emitter_node"](frequency) * parameters["input_divider"](frequency)
+        harmonics[order] *= parameters["cascode_error"](frequency)
     return np.fft.irfft(harmonics, n=phase.size)
 
 
@@ -207,25 +221,28 @@ def track_voltage(vout, switch, period):
 # Hold: pedestal and turn-off instant against the held voltage
 # ============================================================================
 
-def hold_columns(level, slope, centre):
+def level_slope_columns(level, slope, centre):
     x = level - centre
     s = slope * 1e-9
     return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, s, s * x, s * x ** 2])
 
 
-def hold_error(level, slope, hold):
-    """p0 + p1 x + p2 x^2 + p3 x^3 + (t0 + t1 x + t2 x^2) dv/dt, x from the held centre."""
-    return hold_columns(level, slope, hold["centre"]) @ hold["coefficients"]
+def level_slope_value(level, slope, fit):
+    """p0 + p1 x + p2 x^2 + p3 x^3 + (t0 + t1 x + t2 x^2) dv/dt, x from the fit's centre, dv/dt in V/ns."""
+    return level_slope_columns(level, slope, fit["centre"]) @ fit["coefficients"]
 
 
-def fit_hold(level, slope, error, centre):
-    level, slope, error = (np.asarray(a, dtype=float) for a in (level, slope, error))
-    if level.size < 12:
-        raise MeasurementError(f"hold fit needs at least 12 samples, got {level.size}")
-    columns = hold_columns(level, slope, centre)
-    coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
-    rms = float(np.sqrt(np.mean((error - columns @ coefficients) ** 2)))
-    return {"coefficients": coefficients, "centre": centre, "rms_v": rms}
+def fit_level_slope(level, slope, values, centre):
+    """Least-squares coefficients of level_slope_value, with the rms of what they leave."""
+    level, slope, values = (np.asarray(a, dtype=float) for a in (level, slope, values))
+    if level.size < 12 or not level.shape == slope.shape == values.shape:
+        raise MeasurementError(f"level and slope fit needs at least 12 equal columns, got {level.size}")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(values))):
+        raise MeasurementError("level and slope fit holds a value that is not finite")
+    columns = level_slope_columns(level, slope, centre)
+    coefficients, *_ = np.linalg.lstsq(columns, values, rcond=None)
+    rms = float(np.sqrt(np.mean((values - columns @ coefficients) ** 2)))
+    return {"coefficients": coefficients, "centre": centre, "rms": rms}
 
 
 # ============================================================================
@@ -242,9 +259,11 @@ def side_waveforms(parameters, tone_hz, sign):
     admittance = parameters["residual"](tone_hz)
     follower["residual_g"] = admittance.real
     follower["residual_c"] = admittance.imag / (2 * np.pi * tone_hz)
-    if "replica" in parameters:
-        vin = vin + replica_distortion(parameters, tone_hz, sign, phase)
+    if "dac" in parameters:
+        follower["dac"] = parameters["dac"]["p" if sign > 0 else "n"]
     vout = follower_output(vin, follower, period)
+    if "replica" in parameters:
+        vout = vout + replica_distortion(parameters, tone_hz, sign, phase)
     held = track_voltage(vout, parameters["switch"], period)
     return vout, held
 
@@ -261,7 +280,7 @@ def held_record(parameters, tone_hz=TONE_HZ, cycles=CYCLES, hold=True):
         level = np.interp(instants, grid, np.append(held, held[0]))
         rate = np.interp(instants, grid, np.append(slope, slope[0]))
         if hold:
-            level = level + hold_error(level, rate, parameters["hold"][side])
+            level = level + level_slope_value(level, rate, parameters["hold"][side])
         record = record + sign * level
     return record
 

@@ -19,9 +19,11 @@ HOLD_SETTLING = 5
 HOLD_SAMPLES = 24
 RON_TEST_A = 50e-6
 OFFSETS = np.arange(-40e-12, 160e-12, 2e-12)
+DAC_SETTLING_S = 4e-9
+DAC_FIT_RMS_A = 3e-6
 
 # frequency responses kept in the parameter file, each interpolated on reading
-RESPONSES = ("input_gain", "output_gain", "residual", "emitter_gain", "emitter_node", "input_divider")
+RESPONSES = ("input_gain", "output_gain", "residual", "emitter_gain", "cascode_error")
 
 
 # ============================================================================
@@ -95,9 +97,8 @@ def track_parameters(folder):
     output_gain = interpolator(frequency, ac[:, 2] + 1j * ac[:, 3])
     held_gain = interpolator(frequency, ac[:, 4] + 1j * ac[:, 5])
     emitter_gain = interpolator(frequency, ac[:, 6] + 1j * ac[:, 7])
-    frequency_i, inject = table(folder / "model_inject.txt", 4)
-    emitter_node = interpolator(frequency_i, inject[:, 0] + 1j * inject[:, 1])
-    input_divider = interpolator(frequency_i, inject[:, 2] + 1j * inject[:, 3])
+    frequency_i, inject = table(folder / "model_inject.txt", 2)
+    cascode_error = interpolator(frequency_i, inject[:, 0] + 1j * inject[:, 1])
     frequency_y, residual = table(folder / "model_residual.txt", 4)
     admittance = interpolator(frequency_y, residual[:, 0] + 1j * residual[:, 1])
 
@@ -116,8 +117,7 @@ def track_parameters(folder):
         "follower": follower,
         "replica": replica,
         "emitter_gain": emitter_gain,
-        "emitter_node": emitter_node,
-        "input_divider": input_divider,
+        "cascode_error": cascode_error,
         "inject_top_hz": float(frequency_i[-1]),
         "switch": {"ron": ron, "hold_c": hold_c},
         "step_v": 1e-3 * figures["step_mv"],
@@ -167,14 +167,38 @@ def hold_parameters(folder, parameters, vdd):
             instants = PERIOD * cycles + fall + offset
             level = np.interp(instants % period, grid, np.append(track, track[0]))
             rate = np.interp(instants % period, grid, np.append(slope, slope[0]))
-            fit = model.fit_hold(level, rate, final - level, out_dc)
+            fit = model.fit_level_slope(level, rate, final - level, out_dc)
             fit["offset_s"] = float(offset)
             if best is None or abs(fit["coefficients"][4]) < abs(best["coefficients"][4]):
                 best = fit
-        if best["rms_v"] > 0.2e-3:
-            raise MeasurementError(f"hold fit of side {side} leaves {1e3 * best['rms_v']:.3f} mV rms")
+        if best["rms"] > 0.2e-3:
+            raise MeasurementError(f"hold fit of side {side} leaves {1e3 * best['rms']:.3f} mV rms")
         fits[side] = best
     return fits, fall
+
+
+# ============================================================================
+# DAC run
+# ============================================================================
+
+def dac_parameters(folder, parameters):
+    """Trim DAC current drawn from each output against its level and slope, after the first cycles."""
+    time, values = table(folder / "model_dac.txt", 4)
+    settled = time > DAC_SETTLING_S
+    if np.count_nonzero(settled) < 12:
+        raise MeasurementError(f"DAC run holds {np.count_nonzero(settled)} points after {DAC_SETTLING_S:.3g} s")
+    out_dc, _ = hold_drive(parameters)
+    fits = {}
+    for side, column in (("p", 0), ("n", 2)):
+        level = values[:, column]
+        slope = np.gradient(level, time)
+        # the source delivers the current that the DAC draws, so i(v) is its negative
+        drawn = -values[:, column + 1]
+        fit = model.fit_level_slope(level[settled], slope[settled], drawn[settled], out_dc)
+        if fit["rms"] > DAC_FIT_RMS_A:
+            raise MeasurementError(f"DAC fit of side {side} leaves {1e6 * fit['rms']:.2f} uA rms")
+        fits[side] = fit
+    return fits
 
 
 # ============================================================================
@@ -194,6 +218,12 @@ def fit_all(run_folder, header, netlist, root, vdd):
     (hold / "hold_drive.spice").write_text(f".param out_dc = {out_dc:.6f}\n.param out_peak = {out_peak:.6f}\n")
     run_deck(hold, root / "benches" / "model_hold.sp")
     parameters["hold"], parameters["fall_s"] = hold_parameters(hold, parameters, vdd)
+
+    dac = run_folder / "dac"
+    prepare(dac, header, netlist, root)
+    (dac / "hold_drive.spice").write_text((hold / "hold_drive.spice").read_text())
+    run_deck(dac, root / "benches" / "model_dac.sp")
+    parameters["dac"] = dac_parameters(dac, parameters)
     return parameters
 
 
@@ -216,7 +246,9 @@ def summary(parameters):
         "input_gain_db": 20 * np.log10(abs(parameters["input_gain"](model.TONE_HZ))),
         "sampling_after_fall_ps": 1e12 * parameters["hold"]["p"]["offset_s"],
         "pedestal_mv": 1e3 * parameters["hold"]["p"]["coefficients"][0],
-        "hold_fit_rms_uv": 1e6 * max(fit["rms_v"] for fit in parameters["hold"].values()),
+        "hold_fit_rms_uv": 1e6 * max(fit["rms"] for fit in parameters["hold"].values()),
+        "dac_cubic_ua_per_v3": 1e6 * parameters["dac"]["p"]["coefficients"][3],
+        "dac_fit_rms_ua": 1e6 * max(fit["rms"] for fit in parameters["dac"].values()),
         "step_mv": parameters["figures"]["step_mv"],
         "noise_uv": parameters["figures"]["noise_uv"],
         "bw_ghz": parameters["figures"]["bw_ghz"],
@@ -238,8 +270,10 @@ def saved(parameters):
         "replica": parameters["replica"],
         "switch": {"ron": list(parameters["switch"]["ron"]), "hold_c": parameters["switch"]["hold_c"]},
         "hold": {side: {"coefficients": list(fit["coefficients"]), "centre": fit["centre"],
-                        "rms_v": fit["rms_v"], "offset_s": fit["offset_s"]}
+                        "rms": fit["rms"], "offset_s": fit["offset_s"]}
                  for side, fit in parameters["hold"].items()},
+        "dac": {side: {"coefficients": list(fit["coefficients"]), "centre": fit["centre"], "rms": fit["rms"]}
+                for side, fit in parameters["dac"].items()},
         "step_v": parameters["step_v"],
         "held_noise_v": parameters["held_noise_v"],
     }
@@ -258,8 +292,11 @@ def loaded(data):
             "inject_top_hz": data["inject_top_hz"],
             "switch": {"ron": np.array(data["switch"]["ron"]), "hold_c": data["switch"]["hold_c"]},
             "hold": {side: {"coefficients": np.array(fit["coefficients"]), "centre": fit["centre"],
-                            "rms_v": fit["rms_v"], "offset_s": fit["offset_s"]}
+                            "rms": fit["rms"], "offset_s": fit["offset_s"]}
                      for side, fit in data["hold"].items()},
+            "dac": {side: {"coefficients": np.array(fit["coefficients"]), "centre": fit["centre"],
+                           "rms": fit["rms"]}
+                    for side, fit in data["dac"].items()},
             "step_v": data["step_v"],
             "held_noise_v": data["held_noise_v"],
         }

@@ -17,7 +17,7 @@ def plain_lane(cubic=0.0):
     """A lane whose only nonlinearity is a cubic hold term on each side."""
     vt = model.thermal_voltage(27.0)
     centre = 0.57
-    hold = {"coefficients": np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0]), "centre": centre, "rms_v": 0.0}
+    hold = {"coefficients": np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0]), "centre": centre, "rms": 0.0}
     return {
         "input_dc": centre + 0.83,
         "input_gain": flat(1.0),
@@ -46,6 +46,79 @@ def test_linear_lane_has_no_harmonics():
     record = model.held_record(plain_lane(0.0))
     assert model.spectrum.held_figures(record, model.CYCLES)["sfdr_dbc"] > 150
     assert 1e3 * model.spectrum.peak_amplitude(record, 5) == pytest.approx(400.0, rel=1e-3)
+
+
+def harmonic_phasors(record, orders=3):
+    """Complex amplitude of each harmonic of the model's record, by least squares on its instants."""
+    angle = 2 * np.pi * model.TONE_HZ * np.arange(model.POINTS) / model.SAMPLE_HZ
+    columns = [np.ones_like(angle)]
+    for order in range(1, orders + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), record, rcond=None)
+    return np.array([fit[2 * order - 1] - 1j * fit[2 * order] for order in range(1, orders + 1)])
+
+
+def third_against_first(record):
+    """HD3 in dBc and the angle of the third harmonic against three times the first, in degrees."""
+    first, _, third = harmonic_phasors(record)
+    return 20 * np.log10(abs(third) / abs(first)), np.degrees(np.angle(third * np.conj(first) ** 3))
+
+
+def test_dac_cubic_current_compresses_the_output():
+    lane = plain_lane()
+    cubic = 0.01
+    coefficients = np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0])
+    lane["dac"] = {side: {"coefficients": coefficients, "centre": 0.57} for side in ("p", "n")}
+    follower = lane["follower"]
+    small_signal = follower["vt"] / follower["bias_a"] + follower["emitter_ohm"]
+    peak = model.SOURCE_PEAK_V
+    term = small_signal * cubic * peak ** 3 / 4
+    hd3, angle = third_against_first(model.held_record(lane))
+    assert hd3 == pytest.approx(20 * np.log10(term / (peak - 3 * term)), abs=0.2)
+    assert abs(abs(angle) - 180) < 10
+
+
+def test_dac_linear_terms_are_left_to_the_residual():
+    lane = plain_lane()
+    coefficients = np.array([5e-4, 2e-3, 0.0, 0.0, 1e-4, 0.0, 0.0])
+    lane["dac"] = {side: {"coefficients": coefficients, "centre": 0.57} for side in ("p", "n")}
+    record = model.held_record(lane)
+    assert model.spectrum.held_figures(record, model.CYCLES)["sfdr_dbc"] > 150
+    assert 1e3 * model.spectrum.peak_amplitude(record, 5) == pytest.approx(400.0, rel=1e-3)
+
+
+def test_unequal_dac_sides_give_hd2():
+    lane = plain_lane()
+    lane["dac"] = {"p": {"coefficients": np.array([0.0, 0.0, 2e-3, 0.0, 0.0, 0.0, 0.0]), "centre": 0.57},
+                   "n": {"coefficients": np.zeros(7), "centre": 0.57}}
+    follower = lane["follower"]
+    small_signal = follower["vt"] / follower["bias_a"] + follower["emitter_ohm"]
+    peak = model.SOURCE_PEAK_V
+    # side p alone carries r a2 A^2 / 2 at the second harmonic, against 2 A differential
+    expected = 20 * np.log10(small_signal * 2e-3 * peak ** 2 / 2 / (2 * peak))
+    figures = model.spectrum.held_figures(model.held_record(lane), model.CYCLES)
+    assert figures["hd2_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+def test_cascode_error_gives_the_third_harmonic_of_its_logarithm():
+    lane = plain_lane()
+    vt = lane["follower"]["vt"]
+    bias, emitter_ohm, swing_ratio, impedance = 2.2e-3, 4.4, 0.25, 10.0
+    small_signal = vt / bias + emitter_ohm
+    emitter_gain = swing_ratio * small_signal * bias / model.SOURCE_PEAK_V
+    lane["replica"] = {"bias_a": bias, "saturation_a": 5e-17, "emitter_ohm": emitter_ohm, "vt": vt}
+    lane["emitter_gain"] = flat(emitter_gain)
+    lane["cascode_error"] = flat(impedance)
+    lane["inject_top_hz"] = 2e10
+
+    # third harmonic of VT (ln(1 - x sin) + x sin) by its own FFT, not through the model
+    angle = 2 * np.pi * np.arange(4096) / 4096
+    excess = vt * (np.log(1 - swing_ratio * np.sin(angle)) + swing_ratio * np.sin(angle))
+    third = 2 * abs(np.fft.rfft(excess)[3]) / angle.size
+    expected = 20 * np.log10(impedance * third / small_signal / model.SOURCE_PEAK_V)
+    hd3, phase = third_against_first(model.held_record(lane))
+    assert hd3 == pytest.approx(expected, abs=0.1)
+    assert abs(phase) < 10
 
 
 # ============================================================================
@@ -118,14 +191,22 @@ def test_ron_fit_returns_known_parameters():
     assert coefficients[2] == pytest.approx(4.0, rel=1e-6)
 
 
-def test_hold_fit_returns_known_coefficients():
+def test_level_slope_fit_returns_known_coefficients():
     rng = np.random.default_rng(5)
     level = 0.57 + rng.uniform(-0.2, 0.2, 48)
     slope = rng.uniform(-1.2e9, 1.2e9, 48)
     known = np.array([-0.05, -0.02, 0.02, -0.012, 2e-3, -7e-3, 4e-3])
-    error = model.hold_columns(level, slope, 0.57) @ known
-    fit = model.fit_hold(level, slope, error, 0.57)
+    error = model.level_slope_columns(level, slope, 0.57) @ known
+    fit = model.fit_level_slope(level, slope, error, 0.57)
     assert np.allclose(fit["coefficients"], known, rtol=1e-6, atol=1e-12)
+
+
+def test_level_slope_fit_with_a_nan_fails():
+    level = np.linspace(0.4, 0.8, 20)
+    values = level.copy()
+    values[7] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.fit_level_slope(level, np.zeros_like(level), values, 0.57)
 
 
 # ============================================================================
@@ -144,6 +225,34 @@ def test_missing_figure_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("temp_c = 27\nvin_p = 1.4\n")
     with pytest.raises(MeasurementError, match="no figure for vout_p"):
         model_bench.track_parameters(tmp_path)
+
+
+def test_missing_dac_run_fails(tmp_path):
+    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.95)}
+    with pytest.raises(MeasurementError, match="model_dac.txt is missing"):
+        model_bench.dac_parameters(tmp_path, parameters)
+
+
+def test_short_dac_run_fails(tmp_path):
+    time = np.linspace(0.0, 3e-9, 40)
+    columns = [time, 0.57 + 0.19 * np.sin(6e9 * time), time, -5e-4 + 0 * time,
+               time, 0.57 - 0.19 * np.sin(6e9 * time), time, -5e-4 + 0 * time]
+    np.savetxt(tmp_path / "model_dac.txt", np.column_stack(columns))
+    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.95)}
+    with pytest.raises(MeasurementError, match="points after"):
+        model_bench.dac_parameters(tmp_path, parameters)
+
+
+def test_dac_run_returns_the_drawn_current(tmp_path):
+    time = np.linspace(0.0, 12e-9, 3000)
+    level = 0.57 + 0.19 * np.sin(6e9 * time)
+    drawn = 5e-4 + 1e-4 * (level - 0.57) + 3e-3 * (level - 0.57) ** 3
+    columns = [time, level, time, -drawn, time, 2 * 0.57 - level, time, -drawn[::-1]]
+    np.savetxt(tmp_path / "model_dac.txt", np.column_stack(columns))
+    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.19 / 0.2)}
+    fits = model_bench.dac_parameters(tmp_path, parameters)
+    assert fits["p"]["coefficients"][3] == pytest.approx(3e-3, rel=1e-3)
+    assert fits["p"]["coefficients"][0] == pytest.approx(5e-4, rel=1e-3)
 
 
 def test_garbled_figure_fails(tmp_path):
