@@ -298,6 +298,12 @@ following table.
        at tt.
      - ``benches/startup.sp`` (row startup_current), ``benches/lane.sp``
        (row power)
+   * - M2
+     - A 20 ps lane step left SFDR unconverged and hid a 3.25 dB model miss.
+     - moderate
+     - 2 ps step, checked at 1 ps in sign-off. The model gains the DAC
+       current and the cascode's collector path.
+     - ``benches/lane.sp`` (goal lane_step_error_db)
 
 2 Status
 --------

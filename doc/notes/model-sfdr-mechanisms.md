@@ -57,3 +57,7 @@ Resampled through the clock period, the lane's held record at 492.2 MHz carries 
 The replica cascode term of attempt 3 falls with about the cube of the frequency, so it can't be the lane's track term at 492.2 MHz, and the agreement at 960.9 MHz is partly a coincidence of the two mechanisms.
 The track path has a further term that is nearly flat from 0.5 to 1 GHz and that the model does not hold.
 Candidates that were not tested are the nonlinear junction capacitance at the follower input against the 50-ohm source and the sinks' current against the output voltage.
+
+## 5 Later change
+
+With the lane bench and the model's hold run at a converged 2 ps step the agreement of attempt 3 fell to 3.25 dB, and the model now carries the trim DAC's output current and the cascode's error through both of its paths (note Lane transient step and the model's agreement).
