@@ -218,7 +218,7 @@ def track_voltage(vout, switch, period):
 
 
 # ============================================================================
-# Hold: pedestal and turn-off instant against the held voltage
+# Level and slope fits: the hold term and the DAC current
 # ============================================================================
 
 def level_slope_columns(level, slope, centre):
