@@ -43,8 +43,16 @@ vdrivep outp 0 dc {out_dc} sin({out_dc}  {out_peak} {fin})
 vdriven outn 0 dc {out_dc} sin({out_dc} {-out_peak} {fin})
 
 .control
+* static compliance of each output over the follower's swing
+let low  = @vheld[dc] - 0.22
+let high = @vheld[dc] + 0.22
+dc vdrivep $&low $&high 5m
+wrdata model_dac_dc_p.txt i(vdrivep)
+dc vdriven $&low $&high 5m
+wrdata model_dac_dc_n.txt i(vdriven)
+
+* both outputs driven by the tone, at the lane bench's largest step
 save v(outp) v(outn) i(vdrivep) i(vdriven)
-* the lane bench's largest step
 tran 2p 12n
 wrdata model_dac.txt v(outp) i(vdrivep) v(outn) i(vdriven)
 .endc

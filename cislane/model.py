@@ -62,6 +62,47 @@ def thermal_voltage(temp_c):
 
 
 # ============================================================================
+# Trim DAC: static compliance and a current that grows with the slope
+# ============================================================================
+
+def dac_dynamic_columns(level, slope, centre):
+    x = level - centre
+    s = slope * 1e-9
+    return np.column_stack([np.ones_like(x), x, s, s * x, s * x ** 2, s ** 2, s ** 2 * x])
+
+
+def fit_dac(static_level, static_current, level, slope, current, centre):
+    """Static cubic from the DC sweep, then d0 + d1 x + (d2 + d3 x + d4 x^2) s + (d5 + d6 x) s^2 on the rest.
+
+    x is the output from the centre and s its slope in V/ns, so the static
+    terms hold at every tone and the rest grows with the tone.
+    """
+    arrays = [np.asarray(a, dtype=float) for a in (static_level, static_current, level, slope, current)]
+    static_level, static_current, level, slope, current = arrays
+    if static_level.size < 8 or static_level.shape != static_current.shape:
+        raise MeasurementError(f"DAC sweep needs at least 8 equal columns, got {static_level.size}")
+    if level.size < 12 or not level.shape == slope.shape == current.shape:
+        raise MeasurementError(f"DAC run needs at least 12 equal columns, got {level.size}")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasurementError("DAC sweep or run holds a value that is not finite")
+    static = np.polynomial.polynomial.polyfit(static_level - centre, static_current, 3)
+    rest = current - np.polynomial.polynomial.polyval(level - centre, static)
+    columns = dac_dynamic_columns(level, slope, centre)
+    dynamic, *_ = np.linalg.lstsq(columns, rest, rcond=None)
+    rms = float(np.sqrt(np.mean((rest - columns @ dynamic) ** 2)))
+    return {"static": static, "dynamic": dynamic, "centre": centre, "rms_a": rms}
+
+
+def dac_nonlinear_current(vout, slope, dac):
+    """a2 x^2 + a3 x^3 + (d3 x + d4 x^2) s + (d5 + d6 x) s^2: the DAC current that its linear admittance,
+    already in the residual, leaves out."""
+    x = vout - dac["centre"]
+    s = slope * 1e-9
+    a, d = dac["static"], dac["dynamic"]
+    return a[2] * x ** 2 + a[3] * x ** 3 + (d[3] * x + d[4] * x ** 2) * s + (d[5] + d[6] * x) * s ** 2
+
+
+# ============================================================================
 # Follower: VBE(I) with the current that the replica leaves
 # ============================================================================
 
@@ -111,13 +152,6 @@ def periodic_derivative(wave, period):
     count = wave.size
     frequency = np.fft.rfftfreq(count, d=period / count)
     return np.fft.irfft(2j * np.pi * frequency * np.fft.rfft(wave), n=count)
-
-
-def dac_nonlinear_current(vout, slope, dac):
-    """Trim DAC current beyond its linear admittance, which the residual already holds."""
-    coefficients = np.array(dac["coefficients"], dtype=float)
-    coefficients[[0, 1, 4]] = 0.0
-    return level_slope_value(vout, slope, {"coefficients": coefficients, "centre": dac["centre"]})
 
 
 def follower_output(vin, follower, period):
@@ -218,31 +252,28 @@ def track_voltage(vout, switch, period):
 
 
 # ============================================================================
-# Level and slope fits: the hold term and the DAC current
+# Hold: pedestal and turn-off instant against the held voltage
 # ============================================================================
 
-def level_slope_columns(level, slope, centre):
+def hold_columns(level, slope, centre):
     x = level - centre
     s = slope * 1e-9
     return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, s, s * x, s * x ** 2])
 
 
-def level_slope_value(level, slope, fit):
-    """p0 + p1 x + p2 x^2 + p3 x^3 + (t0 + t1 x + t2 x^2) dv/dt, x from the fit's centre, dv/dt in V/ns."""
-    return level_slope_columns(level, slope, fit["centre"]) @ fit["coefficients"]
+def hold_error(level, slope, hold):
+    """p0 + p1 x + p2 x^2 + p3 x^3 + (t0 + t1 x + t2 x^2) dv/dt, x from the held centre."""
+    return hold_columns(level, slope, hold["centre"]) @ hold["coefficients"]
 
 
-def fit_level_slope(level, slope, values, centre):
-    """Least-squares coefficients of level_slope_value, with the rms of what they leave."""
-    level, slope, values = (np.asarray(a, dtype=float) for a in (level, slope, values))
-    if level.size < 12 or not level.shape == slope.shape == values.shape:
-        raise MeasurementError(f"level and slope fit needs at least 12 equal columns, got {level.size}")
-    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(values))):
-        raise MeasurementError("level and slope fit holds a value that is not finite")
-    columns = level_slope_columns(level, slope, centre)
-    coefficients, *_ = np.linalg.lstsq(columns, values, rcond=None)
-    rms = float(np.sqrt(np.mean((values - columns @ coefficients) ** 2)))
-    return {"coefficients": coefficients, "centre": centre, "rms": rms}
+def fit_hold(level, slope, error, centre):
+    level, slope, error = (np.asarray(a, dtype=float) for a in (level, slope, error))
+    if level.size < 12:
+        raise MeasurementError(f"hold fit needs at least 12 samples, got {level.size}")
+    columns = hold_columns(level, slope, centre)
+    coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
+    rms = float(np.sqrt(np.mean((error - columns @ coefficients) ** 2)))
+    return {"coefficients": coefficients, "centre": centre, "rms_v": rms}
 
 
 # ============================================================================
@@ -280,7 +311,7 @@ def held_record(parameters, tone_hz=TONE_HZ, cycles=CYCLES, hold=True):
         level = np.interp(instants, grid, np.append(held, held[0]))
         rate = np.interp(instants, grid, np.append(slope, slope[0]))
         if hold:
-            level = level + level_slope_value(level, rate, parameters["hold"][side])
+            level = level + hold_error(level, rate, parameters["hold"][side])
         record = record + sign * level
     return record
 

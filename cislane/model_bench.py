@@ -167,12 +167,12 @@ def hold_parameters(folder, parameters, vdd):
             instants = PERIOD * cycles + fall + offset
             level = np.interp(instants % period, grid, np.append(track, track[0]))
             rate = np.interp(instants % period, grid, np.append(slope, slope[0]))
-            fit = model.fit_level_slope(level, rate, final - level, out_dc)
+            fit = model.fit_hold(level, rate, final - level, out_dc)
             fit["offset_s"] = float(offset)
             if best is None or abs(fit["coefficients"][4]) < abs(best["coefficients"][4]):
                 best = fit
-        if best["rms"] > 0.2e-3:
-            raise MeasurementError(f"hold fit of side {side} leaves {1e3 * best['rms']:.3f} mV rms")
+        if best["rms_v"] > 0.2e-3:
+            raise MeasurementError(f"hold fit of side {side} leaves {1e3 * best['rms_v']:.3f} mV rms")
         fits[side] = best
     return fits, fall
 
@@ -182,7 +182,7 @@ def hold_parameters(folder, parameters, vdd):
 # ============================================================================
 
 def dac_parameters(folder, parameters):
-    """Trim DAC current drawn from each output against its level and slope, after the first cycles."""
+    """Trim DAC current drawn from each output: DC sweep, and the run after its first cycles."""
     time, values = table(folder / "model_dac.txt", 4)
     settled = time > DAC_SETTLING_S
     if np.count_nonzero(settled) < 12:
@@ -190,13 +190,14 @@ def dac_parameters(folder, parameters):
     out_dc, _ = hold_drive(parameters)
     fits = {}
     for side, column in (("p", 0), ("n", 2)):
+        # each source delivers the current that the DAC draws, so the drawn current is its negative
+        sweep_level, sweep = table(folder / f"model_dac_dc_{side}.txt", 1)
         level = values[:, column]
         slope = np.gradient(level, time)
-        # the source delivers the current that the DAC draws, so i(v) is its negative
         drawn = -values[:, column + 1]
-        fit = model.fit_level_slope(level[settled], slope[settled], drawn[settled], out_dc)
-        if fit["rms"] > DAC_FIT_RMS_A:
-            raise MeasurementError(f"DAC fit of side {side} leaves {1e6 * fit['rms']:.2f} uA rms")
+        fit = model.fit_dac(sweep_level, -sweep[:, 0], level[settled], slope[settled], drawn[settled], out_dc)
+        if fit["rms_a"] > DAC_FIT_RMS_A:
+            raise MeasurementError(f"DAC fit of side {side} leaves {1e6 * fit['rms_a']:.2f} uA rms")
         fits[side] = fit
     return fits
 
@@ -246,9 +247,9 @@ def summary(parameters):
         "input_gain_db": 20 * np.log10(abs(parameters["input_gain"](model.TONE_HZ))),
         "sampling_after_fall_ps": 1e12 * parameters["hold"]["p"]["offset_s"],
         "pedestal_mv": 1e3 * parameters["hold"]["p"]["coefficients"][0],
-        "hold_fit_rms_uv": 1e6 * max(fit["rms"] for fit in parameters["hold"].values()),
-        "dac_cubic_ua_per_v3": 1e6 * parameters["dac"]["p"]["coefficients"][3],
-        "dac_fit_rms_ua": 1e6 * max(fit["rms"] for fit in parameters["dac"].values()),
+        "hold_fit_rms_uv": 1e6 * max(fit["rms_v"] for fit in parameters["hold"].values()),
+        "dac_static_cubic_ua_per_v3": 1e6 * parameters["dac"]["p"]["static"][3],
+        "dac_fit_rms_ua": 1e6 * max(fit["rms_a"] for fit in parameters["dac"].values()),
         "step_mv": parameters["figures"]["step_mv"],
         "noise_uv": parameters["figures"]["noise_uv"],
         "bw_ghz": parameters["figures"]["bw_ghz"],
@@ -270,9 +271,10 @@ def saved(parameters):
         "replica": parameters["replica"],
         "switch": {"ron": list(parameters["switch"]["ron"]), "hold_c": parameters["switch"]["hold_c"]},
         "hold": {side: {"coefficients": list(fit["coefficients"]), "centre": fit["centre"],
-                        "rms": fit["rms"], "offset_s": fit["offset_s"]}
+                        "rms_v": fit["rms_v"], "offset_s": fit["offset_s"]}
                  for side, fit in parameters["hold"].items()},
-        "dac": {side: {"coefficients": list(fit["coefficients"]), "centre": fit["centre"], "rms": fit["rms"]}
+        "dac": {side: {"static": list(fit["static"]), "dynamic": list(fit["dynamic"]), "centre": fit["centre"],
+                       "rms_a": fit["rms_a"]}
                 for side, fit in parameters["dac"].items()},
         "step_v": parameters["step_v"],
         "held_noise_v": parameters["held_noise_v"],
@@ -292,10 +294,10 @@ def loaded(data):
             "inject_top_hz": data["inject_top_hz"],
             "switch": {"ron": np.array(data["switch"]["ron"]), "hold_c": data["switch"]["hold_c"]},
             "hold": {side: {"coefficients": np.array(fit["coefficients"]), "centre": fit["centre"],
-                            "rms": fit["rms"], "offset_s": fit["offset_s"]}
+                            "rms_v": fit["rms_v"], "offset_s": fit["offset_s"]}
                      for side, fit in data["hold"].items()},
-            "dac": {side: {"coefficients": np.array(fit["coefficients"]), "centre": fit["centre"],
-                           "rms": fit["rms"]}
+            "dac": {side: {"static": np.array(fit["static"]), "dynamic": np.array(fit["dynamic"]),
+                           "centre": fit["centre"], "rms_a": fit["rms_a"]}
                     for side, fit in data["dac"].items()},
             "step_v": data["step_v"],
             "held_noise_v": data["held_noise_v"],

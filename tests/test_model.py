@@ -64,24 +64,48 @@ def third_against_first(record):
     return 20 * np.log10(abs(third) / abs(first)), np.degrees(np.angle(third * np.conj(first) ** 3))
 
 
-def test_dac_cubic_current_compresses_the_output():
+def plain_dac(static=(0.0, 0.0, 0.0, 0.0), dynamic=(0.0,) * 7):
+    return {"static": np.array(static, dtype=float), "dynamic": np.array(dynamic, dtype=float), "centre": 0.57}
+
+
+def small_signal(lane):
+    follower = lane["follower"]
+    return follower["vt"] / follower["bias_a"] + follower["emitter_ohm"]
+
+
+def test_dac_static_cubic_compresses_the_output():
     lane = plain_lane()
     cubic = 0.01
-    coefficients = np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0])
-    lane["dac"] = {side: {"coefficients": coefficients, "centre": 0.57} for side in ("p", "n")}
-    follower = lane["follower"]
-    small_signal = follower["vt"] / follower["bias_a"] + follower["emitter_ohm"]
+    lane["dac"] = {side: plain_dac(static=(0.0, 0.0, 0.0, cubic)) for side in ("p", "n")}
     peak = model.SOURCE_PEAK_V
-    term = small_signal * cubic * peak ** 3 / 4
+    term = small_signal(lane) * cubic * peak ** 3 / 4
     hd3, angle = third_against_first(model.held_record(lane))
     assert hd3 == pytest.approx(20 * np.log10(term / (peak - 3 * term)), abs=0.2)
     assert abs(abs(angle) - 180) < 10
 
 
+def test_dac_slope_term_grows_with_the_square_of_the_tone():
+    lane = plain_lane()
+    coefficient = 2.5e-4
+    lane["dac"] = {side: plain_dac(dynamic=(0, 0, 0, 0, 0, 0, coefficient)) for side in ("p", "n")}
+    peak = model.SOURCE_PEAK_V
+    rate = 2 * np.pi * model.TONE_HZ * 1e-9
+
+    # (s^2 x) = A^3 w^2 cos^2 sin, whose third harmonic is a quarter of its peak, in phase
+    term = small_signal(lane) * coefficient * peak ** 3 * rate ** 2 / 4
+    hd3, angle = third_against_first(model.held_record(lane))
+    assert hd3 == pytest.approx(20 * np.log10(term / peak), abs=0.2)
+    assert abs(angle) < 10
+
+    lower = 63 * model.SAMPLE_HZ / model.POINTS
+    lower_hd3 = model.spectrum.held_figures(model.held_record(lane, lower, 63), 63)["hd3_dbc"]
+    assert hd3 - lower_hd3 == pytest.approx(40 * np.log10(model.TONE_HZ / lower), abs=0.3)
+
+
 def test_dac_linear_terms_are_left_to_the_residual():
     lane = plain_lane()
-    coefficients = np.array([5e-4, 2e-3, 0.0, 0.0, 1e-4, 0.0, 0.0])
-    lane["dac"] = {side: {"coefficients": coefficients, "centre": 0.57} for side in ("p", "n")}
+    lane["dac"] = {side: plain_dac(static=(5e-4, 2e-3, 0.0, 0.0), dynamic=(1e-5, 1e-4, 1e-4, 0, 0, 0, 0))
+                   for side in ("p", "n")}
     record = model.held_record(lane)
     assert model.spectrum.held_figures(record, model.CYCLES)["sfdr_dbc"] > 150
     assert 1e3 * model.spectrum.peak_amplitude(record, 5) == pytest.approx(400.0, rel=1e-3)
@@ -89,15 +113,30 @@ def test_dac_linear_terms_are_left_to_the_residual():
 
 def test_unequal_dac_sides_give_hd2():
     lane = plain_lane()
-    lane["dac"] = {"p": {"coefficients": np.array([0.0, 0.0, 2e-3, 0.0, 0.0, 0.0, 0.0]), "centre": 0.57},
-                   "n": {"coefficients": np.zeros(7), "centre": 0.57}}
-    follower = lane["follower"]
-    small_signal = follower["vt"] / follower["bias_a"] + follower["emitter_ohm"]
+    lane["dac"] = {"p": plain_dac(static=(0.0, 0.0, 2e-3, 0.0)), "n": plain_dac()}
     peak = model.SOURCE_PEAK_V
     # side p alone carries r a2 A^2 / 2 at the second harmonic, against 2 A differential
-    expected = 20 * np.log10(small_signal * 2e-3 * peak ** 2 / 2 / (2 * peak))
+    expected = 20 * np.log10(small_signal(lane) * 2e-3 * peak ** 2 / 2 / (2 * peak))
     figures = model.spectrum.held_figures(model.held_record(lane), model.CYCLES)
     assert figures["hd2_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+def test_dac_fit_returns_known_coefficients():
+    static = np.array([5e-4, 1e-5, -6e-5, 2e-4])
+    dynamic = np.array([-2e-5, 9e-5, 8e-5, -1.7e-4, -1.5e-4, 3.7e-5, -3.7e-5])
+    sweep, swept, time, level, drawn = dac_run(static, dynamic)
+    slope = np.gradient(level, time)
+    fit = model.fit_dac(sweep, swept, level, slope, drawn, 0.57)
+    assert np.allclose(fit["static"], static, rtol=1e-6, atol=1e-12)
+    assert np.allclose(fit["dynamic"], dynamic, rtol=1e-3, atol=1e-8)
+    assert fit["rms_a"] < 1e-8
+
+
+def test_dac_fit_with_a_nan_fails():
+    sweep, swept, time, level, drawn = dac_run(np.zeros(4), np.zeros(7))
+    drawn[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.fit_dac(sweep, swept, level, np.gradient(level, time), drawn, 0.57)
 
 
 def test_cascode_error_gives_the_third_harmonic_of_its_logarithm():
@@ -191,22 +230,26 @@ def test_ron_fit_returns_known_parameters():
     assert coefficients[2] == pytest.approx(4.0, rel=1e-6)
 
 
-def test_level_slope_fit_returns_known_coefficients():
+def test_hold_fit_returns_known_coefficients():
     rng = np.random.default_rng(5)
     level = 0.57 + rng.uniform(-0.2, 0.2, 48)
     slope = rng.uniform(-1.2e9, 1.2e9, 48)
     known = np.array([-0.05, -0.02, 0.02, -0.012, 2e-3, -7e-3, 4e-3])
-    error = model.level_slope_columns(level, slope, 0.57) @ known
-    fit = model.fit_level_slope(level, slope, error, 0.57)
+    error = model.hold_columns(level, slope, 0.57) @ known
+    fit = model.fit_hold(level, slope, error, 0.57)
     assert np.allclose(fit["coefficients"], known, rtol=1e-6, atol=1e-12)
 
 
-def test_level_slope_fit_with_a_nan_fails():
-    level = np.linspace(0.4, 0.8, 20)
-    values = level.copy()
-    values[7] = np.nan
-    with pytest.raises(MeasurementError, match="not finite"):
-        model.fit_level_slope(level, np.zeros_like(level), values, 0.57)
+def dac_run(static, dynamic, centre=0.57, peak=0.19, tone_hz=model.TONE_HZ):
+    """DC sweep and a 12 ns tone run of a DAC output with the given coefficients, current drawn."""
+    sweep = centre + np.linspace(-0.22, 0.22, 89)
+    swept = np.polynomial.polynomial.polyval(sweep - centre, static)
+    time = np.linspace(0.0, 12e-9, 6000)
+    level = centre + peak * np.sin(2 * np.pi * tone_hz * time)
+    slope = 2 * np.pi * tone_hz * peak * np.cos(2 * np.pi * tone_hz * time)
+    drawn = (np.polynomial.polynomial.polyval(level - centre, static)
+             + model.dac_dynamic_columns(level, slope, centre) @ np.asarray(dynamic))
+    return sweep, swept, time, level, drawn
 
 
 # ============================================================================
@@ -227,10 +270,31 @@ def test_missing_figure_fails(tmp_path):
         model_bench.track_parameters(tmp_path)
 
 
+def write_dac_run(folder, static_p, static_n):
+    """The DAC deck's three files, with each source's current the negative of what the DAC draws."""
+    dynamic = np.zeros(7)
+    sweep, swept_p, time, level, drawn_p = dac_run(static_p, dynamic)
+    _, swept_n, _, _, drawn_n = dac_run(static_n, dynamic)
+    np.savetxt(folder / "model_dac_dc_p.txt", np.column_stack([sweep, -swept_p]))
+    np.savetxt(folder / "model_dac_dc_n.txt", np.column_stack([sweep, -swept_n]))
+    columns = [time, level, time, -drawn_p, time, level, time, -drawn_n]
+    np.savetxt(folder / "model_dac.txt", np.column_stack(columns))
+
+
+def dac_bench_parameters():
+    return {"figures": {"vout_p": 0.57}, "output_gain": flat(0.95)}
+
+
 def test_missing_dac_run_fails(tmp_path):
-    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.95)}
     with pytest.raises(MeasurementError, match="model_dac.txt is missing"):
-        model_bench.dac_parameters(tmp_path, parameters)
+        model_bench.dac_parameters(tmp_path, dac_bench_parameters())
+
+
+def test_missing_dac_sweep_fails(tmp_path):
+    write_dac_run(tmp_path, np.zeros(4), np.zeros(4))
+    (tmp_path / "model_dac_dc_n.txt").unlink()
+    with pytest.raises(MeasurementError, match="model_dac_dc_n.txt is missing"):
+        model_bench.dac_parameters(tmp_path, dac_bench_parameters())
 
 
 def test_short_dac_run_fails(tmp_path):
@@ -238,21 +302,17 @@ def test_short_dac_run_fails(tmp_path):
     columns = [time, 0.57 + 0.19 * np.sin(6e9 * time), time, -5e-4 + 0 * time,
                time, 0.57 - 0.19 * np.sin(6e9 * time), time, -5e-4 + 0 * time]
     np.savetxt(tmp_path / "model_dac.txt", np.column_stack(columns))
-    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.95)}
     with pytest.raises(MeasurementError, match="points after"):
-        model_bench.dac_parameters(tmp_path, parameters)
+        model_bench.dac_parameters(tmp_path, dac_bench_parameters())
 
 
-def test_dac_run_returns_the_drawn_current(tmp_path):
-    time = np.linspace(0.0, 12e-9, 3000)
-    level = 0.57 + 0.19 * np.sin(6e9 * time)
-    drawn = 5e-4 + 1e-4 * (level - 0.57) + 3e-3 * (level - 0.57) ** 3
-    columns = [time, level, time, -drawn, time, 2 * 0.57 - level, time, -drawn[::-1]]
-    np.savetxt(tmp_path / "model_dac.txt", np.column_stack(columns))
-    parameters = {"figures": {"vout_p": 0.57}, "output_gain": flat(0.19 / 0.2)}
-    fits = model_bench.dac_parameters(tmp_path, parameters)
-    assert fits["p"]["coefficients"][3] == pytest.approx(3e-3, rel=1e-3)
-    assert fits["p"]["coefficients"][0] == pytest.approx(5e-4, rel=1e-3)
+def test_dac_run_returns_each_side_drawn_current(tmp_path):
+    write_dac_run(tmp_path, np.array([5e-4, 1e-5, 0.0, 2e-4]), np.array([4e-4, 1e-5, -6e-5, 0.0]))
+    fits = model_bench.dac_parameters(tmp_path, dac_bench_parameters())
+    assert fits["p"]["static"][3] == pytest.approx(2e-4, rel=1e-4)
+    assert fits["p"]["static"][0] == pytest.approx(5e-4, rel=1e-4)
+    assert fits["n"]["static"][2] == pytest.approx(-6e-5, rel=1e-4)
+    assert abs(fits["n"]["static"][3]) < 1e-9
 
 
 def test_garbled_figure_fails(tmp_path):
