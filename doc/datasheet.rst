@@ -301,9 +301,8 @@ and their misses are open items (section 9).
 ----------------------------
 
 Every figure in this section comes from the clean-clone sign-off run of commit
-70cdc8f (``signoff run`` on ``signoff/cislane.toml`` and
-``signoff/cislane_buffer.toml``), whose figures equal those of the
-clean-clone run of commit 2b88519 of the same design. The source column says what was simulated:
+3db0b50 (``signoff run`` on ``signoff/cislane.toml`` and
+``signoff/cislane_buffer.toml``). The source column says what was simulated:
 "schematic cells, extracted core" is every cell from its schematic around the
 extracted buffer core (Magic's capacitances, parallel MOS fingers merged),
 "extracted" is the extracted buffer core alone, and "schematic" is schematic
@@ -332,7 +331,7 @@ following table.
      - Source
    * - function_typical, SINAD (dB)
      - at least 44
-     - 64.26
+     - 64.23
      -
      -
      -
@@ -340,15 +339,15 @@ following table.
      - schematic cells, extracted core
    * - function, SINAD (dB)
      - at least 44
-     - 64.26
-     - 58.69
-     - 60.01
-     - 67.30
-     - 62.29
+     - 64.23
+     - 58.71
+     - 60.05
+     - 66.73
+     - 61.58
      - schematic cells, extracted core
    * - sfdr_typical, SFDR (dBc)
      - at least 50
-     - 65.03
+     - 64.77
      -
      -
      -
@@ -356,11 +355,19 @@ following table.
      - schematic cells, extracted core
    * - sfdr, SFDR (dBc)
      - at least 50
-     - 65.03
-     - 58.94
-     - 60.47
-     - 68.07
-     - 62.40
+     - 64.77
+     - 58.86
+     - 60.38
+     - 67.27
+     - 61.63
+     - schematic cells, extracted core
+   * - sfdr_halved_step, SFDR at a 1 ps step, reported (dBc)
+     - none
+     - 64.76
+     -
+     -
+     -
+     -
      - schematic cells, extracted core
    * - buffer_sfdr, core alone (dBc)
      - at least 50
@@ -378,6 +385,10 @@ following table.
      -
      -
      - schematic cells, extracted core
+
+The lane bench integrates with a largest step of 2 ps. Row sfdr_halved_step
+runs it at tt with 1 ps, and goal lane_step_error_db holds the two SFDR
+figures within 0.1 dB (0.009 dB, ``doc/notes/lane-transient-step.md``).
 
 Row buffer_sfdr is the only row of ``signoff/cislane_buffer.toml``. Its bench
 drives the follower pair alone from 50 ohm into its sampling capacitors, with
@@ -444,43 +455,42 @@ outside CI) gives the figures in the following table.
      - HD3, sampling instant (dBc)
    * - tt
      - joined
-     - 65.3
-     - 64.5
-     - -65.3
-     - -68.5
+     - 64.8
+     - 64.2
+     - -64.8
+     - -68.2
    * - tt
      - open
-     - 69.9
-     - 67.8
-     - -69.9
-     - -84.4
+     - 68.8
+     - 67.5
+     - -68.8
+     - -83.9
    * - slow_hot
      - joined
-     - 60.3
-     - 59.9
-     - -60.3
-     - -64.5
+     - 60.4
+     - 60.1
+     - -60.4
+     - -64.3
    * - slow_hot
      - open
-     - 64.8
-     - 63.9
-     - -64.8
-     - -71.2
+     - 64.9
+     - 64.2
+     - -64.9
+     - -70.8
 
-These figures come from ``make replica-worth`` at commit 70cdc8f
+These figures come from ``make replica-worth`` at commit d6280d3
 (``build/signoff/replica_worth``, lane cells around the extracted core, the
-deck instantiating the lane's blocks itself), not from the sign-off run. The
-same target before the headroom change gave 61.5 dBc joined at slow_hot, with
-the follower's HD3 at -66.5 dBc at the sampling instant and -61.5 dBc at the
-end of hold, against -64.5 and -60.3 dBc now.
+deck instantiating the lane's blocks itself, at the lane bench's 2 ps step),
+not from the sign-off run. Its joined figures equal the lane bench's within
+0.01 dB.
 
 At tt the largest spur of the held samples is the third harmonic at
--65.0 dBc.
+-64.8 dBc.
 
 .. figure:: figures/lane_spectrum_tt.png
 
    Spectrum of the 64 held samples at tt for a 960.9375 MHz input of
-   0.8 Vppd (lane bench, clean-clone sign-off run of commit 70cdc8f, lane
+   0.8 Vppd (lane bench, clean-clone sign-off run of commit 3db0b50, lane
    cells around the extracted buffer core). The fundamental folds to bin 5.
 
 4.2 Small signal and noise
@@ -554,7 +564,7 @@ against 4kT/R in the same run, before the noise figure is trusted.
 .. figure:: figures/track_response.png
 
    Response from the 50 ohm source to the held nodes with the switch held on
-   (track bench, clean-clone sign-off run of commit 70cdc8f, lane cells
+   (track bench, clean-clone sign-off run of commit 3db0b50, lane cells
    around the extracted buffer core). The -3 dB bandwidth is 2.38 GHz at
    slow_hot, 2.87 GHz at tt and 3.25 GHz at fast_cold.
 
@@ -613,16 +623,16 @@ in the following table, each the larger of the two ramp orders.
      - at most 1.5
      - 1.283
      - 1.261
-     - 1.106
+     - 1.107
      - 1.417
      - 1.252
      - schematic cells, extracted core
    * - lv_voltage, any sampler lv device, mission mode (V)
      - at most 1.65
-     - 1.553
-     - 1.543
-     - 1.486
-     - 1.608
+     - 1.556
+     - 1.548
+     - 1.489
+     - 1.610
      - 1.561
      - schematic cells, extracted core
 
@@ -754,7 +764,7 @@ against 3.48 mA at tt), which made the step larger at every corner (0.334 to
 .. figure:: figures/trim_offsets.png
 
    Held offset after trim of the 10 samples at each corner (trim bench,
-   clean-clone sign-off run of commit 70cdc8f, lane cells around the
+   clean-clone sign-off run of commit 3db0b50, lane cells around the
    extracted buffer core), at 27 C with nominal supplies (row
    offset_trimmed, limit 1.0 mV) and with the same code at the corner (row
    offset_corner, limit 2.5 mV).
@@ -936,16 +946,21 @@ and source stays under 1.65 V (rows lv_voltage and lv_voltage_startup).
 -----------------
 
 The Python model ``cislane/model.py`` (numpy and scipy) takes its parameters
-from two block decks that the model bench runs at the same corner through the
-sign-off header and netlist, with the buffer core extracted and every other
+from three block decks that the model bench runs at the same corner through
+the sign-off header and netlist, with the buffer core extracted and every other
 cell from its schematic. ``benches/model_track.sp`` holds the lane in track
 and gives the follower's VBE(I) (bias current, IS and re), the residual
 admittance that the replica leaves at the follower output, the replica
-cascode's VBE(I), Ron(v) of the switch, the held-node capacitance, the input
-gain, the bandwidth, the held-node noise (.noise) and the trim step (codes 31
-and 32 from their operating points). ``benches/model_hold.sp`` drives the
-sampler with the tone at the follower outputs and gives the hold term, the
-pedestal and turn-off instant against the held voltage. The model predicts
+cascode's VBE(I) and the output's response to a current from the cascode's
+collector into its emitter, Ron(v) of the switch, the held-node capacitance,
+the input gain, the bandwidth, the held-node noise (.noise) and the trim step
+(codes 31 and 32 from their operating points). ``benches/model_hold.sp``
+drives the sampler with the tone at the follower outputs and gives the hold
+term, the pedestal and turn-off instant against the held voltage.
+``benches/model_dac.sp`` sweeps each trim DAC output at DC over the follower's
+swing and then drives both with the tone, and gives the DAC's static cubic and
+the rest of its current in terms of the output's slope and its square. The
+transients run at the lane bench's 2 ps largest step. The model predicts
 the held-sample spectrum at 960.9375 MHz, compared with row sfdr_typical, and
 the offset spurs of four interleaved lanes at multiples of 500 MHz, each lane's
 offset drawn with a fixed seed from a trim search with the comparator offset
@@ -955,7 +970,7 @@ noise (150 uVrms), the offset sigmas and the residual terms that no block run
 gives are carried from the budget, and ``cislane/model.py`` lists them.
 
 The parameters fitted at tt are given in the following table (model bench in
-the clean-clone sign-off run of commit 70cdc8f).
+the clean-clone sign-off run of commit 3db0b50).
 
 .. list-table::
    :header-rows: 1
@@ -982,6 +997,9 @@ the clean-clone sign-off run of commit 70cdc8f).
    * - Pedestal, sampling instant after the track phase falls
      - -48.6 mV, 78 ps
      - model_hold
+   * - DAC static cubic (side p), residual of the DAC fit
+     - 189 uA/V3, 0.99 uA rms
+     - model_dac
    * - Trim step (code 31 against 32)
      - 0.394 mV
      - model_track
@@ -1003,7 +1021,7 @@ OpenROAD flow of ihp-sg13g2 at 500 MHz with the slow and fast Liberty corners
 and a 5% derate, and reads the routed result at each corner on its own.
 
 The rows of the model and the logic in the clean-clone sign-off run of commit
-70cdc8f are given in the following table.
+3db0b50 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1017,12 +1035,12 @@ The rows of the model and the logic in the clean-clone sign-off run of commit
    * - model_sfdr, SFDR at 960.9375 MHz, stretch (dBc)
      - reported
      - tt
-     - 67.8
+     - 66.2
      - model
    * - model_error_db, model_sfdr against sfdr_typical (dB)
      - at most 3.0
      - tt
-     - 2.7 (67.8 against 65.0 dBc)
+     - 1.46 (66.23 against 64.77 dBc)
      - model, schematic cells and extracted core
    * - interleave_spur, four-lane offset spur after trim, stretch (dBFS)
      - at most -60
@@ -1050,21 +1068,23 @@ The rows of the model and the logic in the clean-clone sign-off run of commit
      - +0.034, setup at the slow corner
      - flow
 
-The model meets the goal at 960.9375 MHz, 2.7 dB from the lane where the
-design before the headroom change was 1.7 dB from it, and it does not model
-the trim DAC's current on the output node, which sets the follower's HD3
-with the replica joined (``doc/notes/follower-second-term.md``).
-``make records`` (commit 310aa1c, the design before the headroom change, not
-rerun) shows that it misses the lane by 9 dB at 492 MHz (77.8 against
-68.7 dBc), because the lane's HD3 in track is nearly flat from 0.5 to 1 GHz
-while the model's replica term falls with frequency. At 960.9375 MHz the
-model's track HD3 is about 5 dB stronger than the replica bench measures, so
-the agreement there is partly two errors that offset each other
-(``doc/notes/model-sfdr-mechanisms.md``). The interleave spur of one seeded
+The model meets the goal at 960.9375 MHz, 1.46 dB from the lane. Its track
+term holds the trim DAC's current on the output node, which sets the
+follower's HD3 with the replica joined (``doc/notes/follower-second-term.md``),
+and the replica cascode's own error through Cr and through its collector. Its
+held HD3 lies within 21 degrees of the lane's in phase, and its HD2 (-73.2 dBc)
+comes from the DAC's two sides at code 32, as the lane's (-73.9 dBc) does
+(``doc/notes/lane-transient-step.md``). ``make records`` (commit 0bdffd9, lane
+points at the 2 ps step) puts the model 2.5 dB under the lane at 117.2 MHz
+(74.1 against 76.6 dBc) and 3.4 dB over it at 492.2 MHz (72.0 against
+68.6 dBc), so its frequency dependence is only roughly right. The cascode's
+term alone is about 8 dB stronger than the follower study measured on the
+design before the headroom change, so part of the agreement at 960.9375 MHz
+may still be errors that offset each other. The interleave spur of one seeded
 set of four lanes is a single draw. Over 10 000 sets drawn with decision
-noise the worst spur has a median of -65.6 dBFS, and 608 sets (6%) exceed
+noise the worst spur has a median of -65.5 dBFS, and 666 sets (7%) exceed
 -60 dBFS. The trimmed offset of one lane over 10 000 model draws has a sigma
-of 0.235 mV with decision noise, and none exceeds 1.0 mV (``doc/records.md``).
+of 0.240 mV with decision noise, and none exceeds 1.0 mV (``doc/records.md``).
 
 The routed controller has 432 cells (43 flip-flops) on a die of 168.8 by
 168.8 um. Its setup slack is +0.034 ns at the slow corner, and trim reaches
@@ -1072,7 +1092,7 @@ the pin about 0.9 ns after the clk edge there, which is why bits 1 and 0 wait
 one cycle (section 5).
 
 The model's SFDR sweep and its trimmed-offset distribution are shown in the
-two figures below, both from ``make records`` at commit 310aa1c.
+two figures below, both from ``make records`` at commit 0bdffd9.
 
 .. figure:: figures/model_sfdr_sweep.png
 
@@ -1103,7 +1123,7 @@ lane bench simulates the extracted core with its capacitances, with the
 parallel fingers of each MOS merged into one device.
 
 The checks of ``signoff/cislane_buffer.toml`` in the clean-clone sign-off run
-of commit 70cdc8f are given in the following table.
+of commit 3db0b50 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1134,7 +1154,7 @@ of commit 70cdc8f are given in the following table.
 ------------
 
 The items of ``signoff/pending`` are given in the following table, with their
-figures from the clean-clone sign-off run of commit 70cdc8f unless another
+figures from the clean-clone sign-off run of commit 3db0b50 unless another
 run is named.
 
 .. list-table::
@@ -1181,7 +1201,7 @@ run is named.
        (``doc/notes/comparator-tail-driver.md``)
      - a driven tail switch gate
    * - cpu_budget
-     - The whole .ci/run took 70 minutes on 8 cores, 67 of them for
-       signoff/cislane.toml, with 506 CPU minutes of bench time, 404 of them
-       in the 50 trim samples
+     - The whole .ci/run took 48 minutes on 8 cores, 47 of them for
+       signoff/cislane.toml, with 335 CPU minutes of bench time, 237 of them
+       in the 50 trim samples and 45 in the six lane runs
      - 60 minutes, with an aim of 30

@@ -41,7 +41,7 @@ The replica, DAC step and trim decks were not studied.
 
 The lane bench reads its largest step from `.param max_step` (2 ps) over `.param step_divider` and prints it as `max_step_ps`.
 Row sfdr_halved_step runs the bench at tt with step_divider = 2, and goal lane_step_error_db bounds its difference from sfdr_typical to 0.1 dB.
-At 2 ps a lane run takes 8 to 10 minutes and the halved run about 15 minutes on a loaded machine, so the lane bench has 30 minutes a run.
+In the clean-clone sign-off run of commit 3db0b50 a lane run took 6.4 to 6.9 minutes and the halved run 11.9 minutes (up to 16 minutes in runs on a more loaded machine), so the lane bench has 30 minutes a run.
 The model records' lane points (`benches/model_lane_tone.sp`) and the open-plate lane (`benches/lane_open.sp`) take the same 2 ps step.
 
 The model's hold run (`benches/model_hold.sp`) was at 5 ps.
