@@ -17,7 +17,7 @@ def plain_lane(cubic=0.0):
     """A lane whose only nonlinearity is a cubic hold term on each side."""
     vt = model.thermal_voltage(27.0)
     centre = 0.57
-    hold = {"coefficients": np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0]), "centre": centre, "rms": 0.0}
+    hold = {"coefficients": np.array([0.0, 0.0, 0.0, cubic, 0.0, 0.0, 0.0]), "centre": centre, "rms_v": 0.0}
     return {
         "input_dc": centre + 0.83,
         "input_gain": flat(1.0),
